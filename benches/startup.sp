@@ -1,0 +1,17 @@
+* startup.sp  hoylc from enable at band code 0 and vtune = vdd/2
+* ---------------------------------------------------------------------------
+
+.param code=0 tune=0.5 enable0=0 kick=0.3
+.include benches/drive.inc
+.include netlist/hoylc.spice
+.include netlist/inductor.spice
+.option interp
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 4p 50n 0 4p
+wrdata startup.txt all
+.endc
+
+.end

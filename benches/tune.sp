@@ -1,0 +1,35 @@
+* tune.sp  hoylc frequency against vtune at band codes 0, 4 and 7
+* ---------------------------------------------------------------------------
+
+.param code=0 tune=0 enable0=1 kick=0.3
+.include benches/drive.inc
+.include netlist/hoylc.spice
+.include netlist/inductor.spice
+.option interp
+
+.control
+set wr_vecnames
+set wr_singlescale
+save xdut.tankp xdut.tankn vtune vdd
+
+* supply of this corner
+op
+let supply_now = v(vdd)
+set supply = $&supply_now
+
+* 0.1 V steps up to the supply
+foreach code 0 4 7
+  alterparam code = $code
+  foreach volts 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
+    if $volts < $supply + 0.001
+      let fraction = $volts / $supply
+      alterparam tune = $&fraction
+      reset
+      tran 4p 30n 0 4p
+      wrdata tune_c{$code}_{$volts}.txt xdut.tankp xdut.tankn vtune vdd
+    end
+  end
+end
+.endc
+
+.end

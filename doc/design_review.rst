@@ -1,0 +1,129 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  design review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+=====================
+hoylc design review
+=====================
+
+1. Method
+=========
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and read only the specification and the plan. Each finding below is a failing
+case worked by hand through the plan, with no simulation. A second set of cases
+(R1 to R3) was found later by reading the plan and the specification. The table
+gives each case, its severity, the fix taken, and the test or run that covers it.
+
+2. Findings
+===========
+
+The findings and their coverage are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The 1 mV seed decays in the idle tank (0.47 ns) while a slewing tail
+       gate holds the core off for 9 to 27 ns, so the start rests on round-off.
+       The oscillating benches had no seed and windows shorter than the start.
+     - high
+     - The tail is switched by a series PMOS on a mirror that stays biased.
+       Every oscillating bench is seeded. Settled figures need two windows
+       that agree.
+     - startup prints ``seed_uv`` and fails below 30 uV. osc, startup and
+       bands fail when not settled. ``make seed`` runs startup with the kick
+       halved and doubled.
+   * - D2
+     - A long-channel tail puts about 2 pF on vbp, which slews 0.7 V at 50 uA
+       in 27 to 40 ns, so t90 reaches 40 to 46 ns at slow.
+     - high
+     - vbp stays biased while en is low and a PMOS switch in series with the
+       tail turns it on.
+     - startup row at every corner and seed. The bias bench prints the time
+       from en to 90% of the tail current.
+   * - D3
+     - A varactor gate at the tank common mode inverts only for vtune below
+       about 0.45 V, so most of the vtune range is flat.
+     - high
+     - Varactor gates AC-coupled through cap_cmim and biased from vbv near
+       vdd/2 + Vth through rppd.
+     - ``make tune`` sweeps vtune in 0.1 V steps at codes 0, 4 and 7, and
+       reports the span inside 0.2 V to vdd - 0.2 V.
+   * - D4
+     - The coil's own capacitance was counted twice, which moves the bands up
+       by about 4%.
+     - high
+     - L0_diff of 3.0 nH is read at 1 GHz or below and the coil's capacitance
+       is counted once.
+     - Known-answer tests of the coil netlist at 1 GHz and 5.7 GHz. The
+       model_frequency row once the model exists.
+   * - D5
+     - Off bank switch nodes biased at vdd follow the tank up to 1.65 V at
+       fast, above the 1.6 V of the sg13_lv model card.
+     - medium
+     - Off nodes return through rppd to a mid-rail bias.
+     - osc and startup print ``stress_v`` over every MOS device and fail above
+       1.6 V. The crossings run includes fast at 1.32 V.
+   * - D6
+     - A ``.ic`` of 1 mV on the tank drives a DC current through the coil and
+       rings the tank at 10 to 60 mV on release.
+     - medium
+     - The seed is a step coupled through 1 fF bench capacitors, with no coil
+       current.
+     - ``seed_uv`` printed by startup at every corner.
+   * - D7
+     - A start-up trigger on a device current has no vector on an extracted
+       netlist.
+     - medium
+     - Every start-up measure reads node voltages of the top level.
+     - startup row on the extracted core, once it is drawn.
+   * - D8
+     - The 1% model budget left out the reference transient's own integration
+       error and the large-signal capacitance of the core and varactor.
+     - medium
+     - Effective C and loss from driven transients at the model's amplitude,
+       and a trapezoidal reference with steps of 1 ps or less.
+     - Not built yet. The model and the model_frequency row are pending.
+   * - D9
+     - The CI budget summed to 84 to 95 CPU-minutes.
+     - medium
+     - Seeded, shorter windows, faults only on short rows.
+     - CI wall time is printed by ``.ci/run`` and kept in the README.
+   * - D10
+     - The core needs about 0.15 pF per side, and the least overlap lies
+       between codes 0, 1 and 2 at wcs.
+     - low
+     - Fixed capacitance re-estimated at 0.35 pF per side, varactor change of
+       at least 33 fF per side.
+     - bands prints each adjacent overlap under its own name.
+   * - R1
+     - With the buffer sinks dead, the followers stop following and the
+       divider sees no swing, yet every row reads only the tank and passes.
+     - high
+     - osc withholds its figures when the output swing is below 0.8 of the
+       tank swing.
+     - osc at every corner through the function rows.
+   * - R2
+     - Buffer and varactor gates can pass 1.6 V to the grounded bulk at fast,
+       and the stress figure covered only the core and the bank switches.
+     - medium
+     - ``stress_v`` covers every terminal pair of every MOS device, bulk
+       included, at both vtune ends and through enable, and a figure above
+       1.6 V withholds the deck's figures.
+     - osc (at vtune = 0, vdd/2 and vdd) and startup (through enable) at
+       every corner.
+   * - R3
+     - The varactor gate bias settles with a time constant of 16 ns or more,
+       so a 1% settling rule lets 55 MHz of drift through a 20 MHz overlap
+       row.
+     - medium
+     - A frequency is settled only when two windows spaced by at least the
+       bias time constant agree within 1 MHz.
+     - bands and osc fail themselves when a frequency is not settled.
