@@ -65,6 +65,14 @@ XMT2N mid2 band2 vmid vss sg13_lv_nmos w=0.5u l=0.13u
 XMT2P mid2 on2   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------------------
+* Fixed band origin, 170 fF per side
+* ---------------------------------------------------------------------------
+* Two capacitors in opposite senses keep the plate parasitics alike on both
+* tank nodes.
+XCFA  tankp tankn cap_cmim w=5.3u l=5.3u           ; centres the bands on 5.7 GHz
+XCFB  tankn tankp cap_cmim w=5.3u l=5.3u
+
+* ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
 XCWTP tankp vss cparasitic c=3f

@@ -27,8 +27,8 @@ XM8 vbn en_n vss vss sg13_lv_nmos w=1u   l=0.13u ng=1     ; holds vbn at vss whe
 * The equal resistors split vdd - 2 Vgs evenly, so vbv sits at vdd/2 + Vgs.
 XR2 vdd vbv vss rppd w=1u l=19u b=0                       ; 5 kohm sets the output impedance
 XR3 vbv vst vss rppd w=1u l=19u b=0                       ; equal to XR2 for vdd/2
-XM9  vst vst vmid vss sg13_lv_nmos w=4u l=0.26u ng=1      ; Vgs near Vth at 30 uA
-XM10 vmid vmid vss vss sg13_lv_nmos w=4u l=0.26u ng=1     ; matches XM9
+XM9  vst vst vmid vss sg13_lv_nmos w=16u l=0.26u ng=4     ; wide, so that the varactor gate peak stays under 1.6 V at fast
+XM10 vmid vmid vss vss sg13_lv_nmos w=16u l=0.26u ng=4    ; matches XM9
 XC2 vbv vss  cap_cmim w=25u l=25u                         ; 0.9 pF holds vbv against tank coupling
 
 * wire loads

@@ -1,0 +1,98 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+==================
+hoylc design notes
+==================
+
+1. Design failures
+==================
+
+Each failure met while designing hoylc is kept here with its cause and fix.
+Figures are from schematic simulations at the corner named, run with
+``signoff sim`` or with a scratch deck of the block, as each note says.
+
+1.1 Slow tail start
+-------------------
+
+The first bias block started the tail in 23 ns at typical. With en low the tail
+source node droops to about 0.62 V and ct to about 0.04 V. At enable both rise
+and push vbp up by 77 mV through the tail's gate capacitance, and the first
+version (8u/0.5u tail units, 2 kohm and 2.4 pF on vbp) recovered with a time
+constant of about 19 ns. The fix was tail units of 4u/0.26u (a quarter of the
+gate area), no series resistor and 5.4 pF on vbp.
+
+1.2 Enable kick on vbp
+----------------------
+
+A large vbp capacitor alone left the tail at 94.6% of its current 1 ns after
+enable at slow. A 75 fF capacitor from en_n to vbp now returns a matching charge
+as en_n falls, and the tail is within 0.6% of its final current at 1 ns at every
+corner (scratch deck of bias and core).
+
+1.3 First coil geometry
+-----------------------
+
+The first trial geometry (3 um trace, 150 um inner diameter) gave L0_diff of
+3.84 nH and Q_diff of 6.0 in the spiral model, from too long and narrow a trace.
+The model now solves the inner diameter for L0_diff = 3.0 nH at each width, and
+the turns and width were swept. Two turns reach Q_diff = 10 at 7.7 um width but
+have 29 fF of differential self-capacitance. Three turns have 19 fF, so three
+turns were chosen.
+
+1.4 Differential impedance sign
+-------------------------------
+
+The first form of the differential impedance, (Y11 + Y22 - Y12 - Y21) / det(Y),
+returns 2/Ya for a plain pi network instead of Zs in parallel with 2/Ya. The
+correct form is (Y11 + Y22 + Y12 + Y21) / det(Y), which equals
+Z11 + Z22 - Z12 - Z21. A known-answer test now catches the wrong sign.
+
+1.5 ngspice complex tables
+--------------------------
+
+The first reader of ngspice ``wrdata`` output rejected real files, because
+``wrdata`` repeats the name of each complex vector over its real and imaginary
+columns. The reader now expects the names in pairs.
+
+1.6 Shared mid-rail bias of the bank
+------------------------------------
+
+With units switched in, their pulled-down bias resistors dragged a shared 200
+kohm divider far below vdd/2. A small pass gate per unit now disconnects its bias
+while the unit is in.
+
+1.7 Follower gate bias from a divider
+-------------------------------------
+
+A plain resistor divider for the buffer gates could not keep the gate within
+1.6 V of vss at fast and still leave headroom for the sink at slow_cold. A
+resistor into two stacked NMOS diodes holds the gate near 0.95 to 1.0 V at every
+corner.
+
+1.8 Bands far too high
+----------------------
+
+The first whole oscillator ran at 6.71 GHz at band code 4 and vtune = vdd/2
+(osc, typical). The blocks together put 0.34 pF per side on the tank, against
+the 0.52 pF that code 4 needs. A fixed pair of cap_cmim across the tank, placed
+in the band bank, now sets the band origin.
+
+1.9 Tank swing in the voltage-limited region
+--------------------------------------------
+
+With a 1.5 mA tail the tank swung 2.2 to 2.4 Vpp differential at typical and
+slow (osc), with ct at 0.52 V, so each side swung from near vss to twice ct. The
+NMOS followers could then give only 0.5 to 0.6 of that swing. The tail was cut
+to 1.0 mA (20 bias units), which gives 1.8 Vpp at typical and 1.5 Vpp at slow.
+
+1.10 Slow frequency drift after start
+-------------------------------------
+
+The osc bench at 20 ns failed its own settling rule at typical and slow. The
+frequency drifts by 10 to 15 MHz after the oscillation builds, with a time
+constant of about 16 ns, because the varactor gate average is moved by the
+large swing on its nonlinear capacitance and returns through the 30 kohm bias
+resistors. The osc and bands runs were lengthened to 70 ns so that two windows
+18 ns apart agree within 1 MHz.
