@@ -12,7 +12,7 @@ set wr_vecnames
 set wr_singlescale
 
 * running point
-tran 4p 70n 0 4p
+tran 4p 100n 0 4p
 wrdata osc.txt all
 
 * vtune ends, for device stress only

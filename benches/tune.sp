@@ -25,7 +25,7 @@ foreach code 0 4 7
       let fraction = $volts / $supply
       alterparam tune = $&fraction
       reset
-      tran 4p 30n 0 4p
+      tran 4p 100n 0 4p
       wrdata tune_c{$code}_{$volts}.txt xdut.tankp xdut.tankn vtune vdd
     end
   end

@@ -96,3 +96,34 @@ constant of about 16 ns, because the varactor gate average is moved by the
 large swing on its nonlinear capacitance and returns through the 30 kohm bias
 resistors. The osc and bands runs were lengthened to 70 ns so that two windows
 18 ns apart agree within 1 MHz.
+
+1.11 Buffer output below 0.8 of the tank swing
+----------------------------------------------
+
+The plan gives the buffer an output swing of at least 0.8 of the tank swing
+into 40 fF per side, kept as the project's row buffer_drive. It is not met. The
+attempts and their figures are listed below (out_ratio from osc unless a note
+says otherwise).
+
+1. NMOS followers as planned, with the 1.5 mA tail: 0.60 at typical and 0.49
+   at slow. Sizing in a scratch AC deck of the buffer alone (follower 24 um to
+   48 um, sink length 0.5 um to 0.26 um, a higher gate stack) moved the
+   small-signal gain only between 0.63 and 0.75. Body effect with the bulk at
+   vss, the sink's output conductance at a 0.24 to 0.30 V output level, and the
+   40 fF load at 5.7 GHz hold an NMOS follower near 0.75.
+2. Plain PMOS followers, each in its own n-well tied to its output, with the
+   1.0 mA tail: 0.725 at typical, 0.673 at slow and 0.653 at slow_cold. With the
+   gate returned to vss the output sits at the follower's Vsg (0.60 to 0.73 V),
+   so the sources run out of headroom on the rising half at 1.08 V.
+3. PMOS followers whose current sources are two thirds driven from the
+   opposite output, with the 1.0 mA tail: 0.758 at typical, 0.662 at slow, 0.620
+   at slow_cold and 0.847 at fast. The cross-driven pair is a positive-feedback
+   loop with a loop gain up to 0.5, which would need its own stability row.
+
+The cause common to all three is a tank swing of 1.5 to 2 Vpp differential on
+a 1.08 V supply, which leaves a follower too little headroom, together with
+the small-signal limits above. The tail was then cut to 0.75 mA, which lowers
+the swing, and the planned NMOS followers were kept because neither PMOS form
+reached 0.8 at slow. A buffer that drives the divider is still judged at every
+corner by the project's row buffer_swing, which holds the output to the same
+400 mVpp floor as the tank, so a buffer that stops following fails it.

@@ -29,6 +29,7 @@ AMPLITUDE_TOLERANCE = 0.01          # successive amplitude windows, relative
 FREQUENCY_TOLERANCE_HZ = 1e6        # successive frequency windows, absolute
 WINDOW_NS = 3.0                     # length of one measuring window
 SEED_FLOOR_UV = 30.0                # below this the start rests on round-off
+STOPPED_V = 1e-3                    # swing of a tank that has stopped
 SEED_TIME_NS = 1.0                  # seed read 1 ns after the kick
 SEED_WINDOW_NS = 0.2                # a little over one cycle
 GROWTH_LEVELS = (0.05, 0.3)         # envelope levels of the growth time constant
@@ -49,9 +50,15 @@ def differential(table, plus="xdut.tankp", minus="xdut.tankn"):
 
 
 def settled_swing(time, values, stop):
-    """Peak-to-peak of the last window, where the window before it agrees within 1%."""
+    """Peak-to-peak of the last window, where the window before it agrees within 1%.
+
+    A tank whose swing has fallen below the seed's own size in both windows has
+    stopped, and reads as settled at that level.
+    """
     early = peak_to_peak(time, values, stop - 2 * WINDOW_NS * NS, stop - WINDOW_NS * NS)
     late = peak_to_peak(time, values, stop - WINDOW_NS * NS, stop)
+    if max(early, late) < STOPPED_V:
+        return late
     if late <= 0 or abs(late - early) > AMPLITUDE_TOLERANCE * late:
         raise MeasureError(f"swing not settled: {early * 1e3:.1f} then {late * 1e3:.1f} mVpp")
     return late
@@ -86,7 +93,11 @@ def osc(folder, roots, spacing_ns):
     figures = {}
 
     swing = settled_swing(time, tank, stop)
-    figures["freq_ghz"] = settled_frequency(time, tank, stop, spacing_ns) / 1e9
+    notes = []
+    if swing < STOPPED_V:
+        notes.append("the tank has stopped, so it has no frequency")
+    else:
+        figures["freq_ghz"] = settled_frequency(time, tank, stop, spacing_ns) / 1e9
 
     _, out = differential(table, "outp", "outn")
     out_swing = settled_swing(time, out, stop)
@@ -101,10 +112,11 @@ def osc(folder, roots, spacing_ns):
 
     figures["swing_mvpp"] = swing * 1e3
     figures["out_mvpp"] = out_swing * 1e3
-    figures["out_ratio"] = out_swing / swing
+    if swing >= STOPPED_V:
+        figures["out_ratio"] = out_swing / swing
     figures["power_mw"] = power * 1e3
     figures["stress_v"] = worst
-    return figures, [f"largest stress at {where}"]
+    return figures, notes + [f"largest stress at {where}"]
 
 
 def startup(folder, roots, spacing_ns):

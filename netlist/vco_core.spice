@@ -8,8 +8,8 @@ XM1 tankp tankn vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; gm 3x tank loss at s
 XM2 tankn tankp vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; matches XM1
 
 * tail and power switch
-XM3 ct  vbp  src vdd sg13_lv_pmos w=80u l=0.26u ng=20    ; 20 bias units for 1.0 mA, short L for headroom at slow_cold
-XM4 src en_n vdd vdd sg13_lv_pmos w=64u  l=0.13u ng=20    ; under 55 mV at slow, 3.2u fingers match the bias copies
+XM3 ct  vbp  src vdd sg13_lv_pmos w=60u l=0.26u ng=15    ; 15 bias units for 0.75 mA, short L for headroom at slow_cold
+XM4 src en_n vdd vdd sg13_lv_pmos w=48u  l=0.13u ng=15    ; under 55 mV at slow, 3.2u fingers match the bias copies
 
 * keep-alive
 * One tail unit stays on while en is low, so the tank common mode sits near its

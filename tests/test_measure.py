@@ -227,3 +227,12 @@ def test_startup_without_a_seed_fails(tmp_path, monkeypatch):
                                            "vdd": 1.2 + 0 * time, "en": np.clip((time - 1e-9) / 1e-10, 0, 1) * 1.2})
     with pytest.raises(MeasureError, match="seed"):
         measure.startup(tmp_path, [], 10.0)
+
+
+def test_stopped_tank_reads_as_settled_near_zero():
+    time = np.arange(0, 20e-9, STEP)
+    decaying = tone(time, 1e-3 * np.exp(-time / 0.5e-9), 5.7e9)
+    assert measure.settled_swing(time, decaying, time[-1]) < 1e-6
+    growing = tone(time, 1e-4 * np.exp(time / 5e-9), 5.7e9)
+    with pytest.raises(MeasureError, match="swing not settled"):
+        measure.settled_swing(time, growing, time[-1])
