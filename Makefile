@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install inductor run test pytest signoff tune seed crossings clean
+.PHONY: all install inductor run test pytest signoff seed tune clean
 
 all: inductor
 
@@ -38,6 +38,13 @@ signoff: inductor
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# Design-review runs, recorded in doc/design_review.rst
+seed: inductor
+	signoff sim signoff/hoylc.toml startup --corner slow --samples 0 --at kick=0.15,0.3,0.6
+
+tune: inductor
+	for corner in typical slow; do signoff sim signoff/hoylc.toml tune --corner $$corner --samples 0 || exit 1; done
 
 clean:
 	rm -rf build

@@ -127,3 +127,14 @@ the swing, and the planned NMOS followers were kept because neither PMOS form
 reached 0.8 at slow. A buffer that drives the divider is still judged at every
 corner by the project's row buffer_swing, which holds the output to the same
 400 mVpp floor as the tank, so a buffer that stops following fails it.
+
+1.12 Core gain margin below the planned factor of 3
+---------------------------------------------------
+
+With the tail at 0.75 mA each device of the pair has a gm of 5.1 mS at slow
+(core bench, slow). The least settled swing at slow, 1035 mVpp at band code 0
+(bands, slow), puts the differential tank resistance near 1.0 kohm, so the
+loss 2/Rp is about 2.0 mS and the margin is about 2.6 rather than the planned
+3. The start-up rows keep a wide margin (5.2 ns at most at slow over ten
+mismatch seeds, against 40 ns), so the pair was not widened, which would have
+added capacitance that the band plan does not have.

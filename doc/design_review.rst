@@ -14,6 +14,10 @@ and read only the specification and the plan. Each finding below is a failing
 case worked by hand through the plan, with no simulation. A second set of cases
 (R1 to R3) was found later by reading the plan and the specification. The table
 gives each case, its severity, the fix taken, and the test or run that covers it.
+Figures in the table come from schematic simulations of the runs named.
+
+hoylc has no clocked or other logic, so the logic rows of the sign-off and a
+planted logic fault do not apply.
 
 2. Findings
 ===========
@@ -38,16 +42,18 @@ The findings and their coverage are listed in the next table.
        Every oscillating bench is seeded. Settled figures need two windows
        that agree.
      - startup prints ``seed_uv`` and fails below 30 uV. osc, startup and
-       bands fail when not settled. ``make seed`` runs startup with the kick
-       halved and doubled.
+       bands fail when not settled. ``make seed`` at slow gave t90 of 5.414,
+       5.026 and 4.638 ns for kicks of 0.15, 0.3 and 0.6 V, steps of 0.388 ns
+       against a growth time constant times ln 2 of 0.412 ns (schematic).
    * - D2
      - A long-channel tail puts about 2 pF on vbp, which slews 0.7 V at 50 uA
        in 27 to 40 ns, so t90 reaches 40 to 46 ns at slow.
      - high
      - vbp stays biased while en is low and a PMOS switch in series with the
        tail turns it on.
-     - startup row at every corner and seed. The bias bench prints the time
-       from en to 90% of the tail current.
+     - startup row at every corner and seed. The bias bench gave 0.13 to
+       0.26 ns from en to 90% of the tail current over the four corners
+       (schematic).
    * - D3
      - A varactor gate at the tank common mode inverts only for vtune below
        about 0.45 V, so most of the vtune range is flat.
@@ -69,8 +75,9 @@ The findings and their coverage are listed in the next table.
        fast, above the 1.6 V of the sg13_lv model card.
      - medium
      - Off nodes return through rppd to a mid-rail bias.
-     - osc and startup print ``stress_v`` over every MOS device and fail above
-       1.6 V. The crossings run includes fast at 1.32 V.
+     - The project's rows device_stress (osc) and enable_stress (startup)
+       hold ``stress_v`` over every MOS device to 1.6 V at every corner. The
+       crossings run, not yet made, includes fast at 1.32 V.
    * - D6
      - A ``.ic`` of 1 mV on the tank drives a DC current through the coil and
        rings the tank at 10 to 60 mV on release.
@@ -107,16 +114,20 @@ The findings and their coverage are listed in the next table.
      - With the buffer sinks dead, the followers stop following and the
        divider sees no swing, yet every row reads only the tank and passes.
      - high
-     - osc withholds its figures when the output swing is below 0.8 of the
-       tank swing.
-     - osc at every corner through the function rows.
+     - The planned 0.8 ratio is the project's row buffer_drive, and the
+       row buffer_swing holds the output to the tank's own 400 mVpp floor, so
+       a buffer that stops following fails it.
+     - buffer_swing and buffer_drive (osc) at every corner. buffer_drive is
+       unmet and listed as open, with its attempts in the design notes.
    * - R2
      - Buffer and varactor gates can pass 1.6 V to the grounded bulk at fast,
        and the stress figure covered only the core and the bank switches.
      - medium
      - ``stress_v`` covers every terminal pair of every MOS device, bulk
-       included, at both vtune ends and through enable, and a figure above
-       1.6 V withholds the deck's figures.
+       included, at both vtune ends and through enable, and is held to 1.6 V
+       by the project's rows device_stress and enable_stress. The first whole
+       oscillator reached 1.75 V on a varactor gate through enable at fast. A
+       keep-alive tail unit and a lower vbv fixed it.
      - osc (at vtune = 0, vdd/2 and vdd) and startup (through enable) at
        every corner.
    * - R3
@@ -124,6 +135,8 @@ The findings and their coverage are listed in the next table.
        so a 1% settling rule lets 55 MHz of drift through a 20 MHz overlap
        row.
      - medium
-     - A frequency is settled only when two windows spaced by at least the
-       bias time constant agree within 1 MHz.
-     - bands and osc fail themselves when a frequency is not settled.
+     - A frequency is settled only when two windows 18 ns apart (more than
+       the 12 to 18 ns bias time constant) agree within 1 MHz. The osc run was
+       lengthened to 100 ns and each bands point to 70 ns.
+     - bands and osc fail themselves when a frequency is not settled, and a
+       measure test feeds a drifting tone that must fail.

@@ -4,7 +4,7 @@
 .subckt vco_core vdd vss vbp en_n ct tankp tankn
 
 * cross-coupled pair
-XM1 tankp tankn vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; gm 3x tank loss at slow, code 0
+XM1 tankp tankn vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; 5.1 mS at slow, 2.6 times the loss of code 0
 XM2 tankn tankp vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; matches XM1
 
 * tail and power switch
