@@ -138,3 +138,11 @@ loss 2/Rp is about 2.0 mS and the margin is about 2.6 rather than the planned
 3. The start-up rows keep a wide margin (5.2 ns at most at slow over ten
 mismatch seeds, against 40 ns), so the pair was not widened, which would have
 added capacitance that the band plan does not have.
+
+1.13 Tune figure named by a negative voltage
+--------------------------------------------
+
+The first tune measure named each point by the median of its vtune node, which
+reads -2 mV at the 0 V step behind its 1 kohm feed, so the point was printed as ``f_c0_-002mv_ghz`` and the plot generator could not
+read it. Points are now named by the step in their file name. The typical and
+slow tune runs were measured again from their waveforms with the fixed code.

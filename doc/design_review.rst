@@ -60,8 +60,9 @@ The findings and their coverage are listed in the next table.
      - high
      - Varactor gates AC-coupled through cap_cmim and biased from vbv near
        vdd/2 + Vth through rppd.
-     - ``make tune`` sweeps vtune in 0.1 V steps at codes 0, 4 and 7, and
-       reports the span inside 0.2 V to vdd - 0.2 V.
+     - ``make tune`` sweeps vtune in 0.1 V steps at codes 0, 4 and 7. Inside
+       0.2 V to vdd - 0.2 V the span was 172, 202 and 229 MHz at typical and
+       152, 179 and 203 MHz at slow (schematic, ``doc/tune.png``).
    * - D4
      - The coil's own capacitance was counted twice, which moves the bands up
        by about 4%.

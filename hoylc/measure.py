@@ -200,9 +200,12 @@ def tune(folder, roots, spacing_ns):
     for code in TUNE_CODES:
         points = []
         for path in sorted(Path(folder).glob(f"tune_c{code}_*.txt")):
+            try:
+                volts = float(path.stem.split("_", 2)[2])
+            except ValueError:
+                raise MeasureError(f"{path.name}: no vtune step in the name") from None
             table = read_table(path)
             time, tank = differential(table)
-            volts = float(np.median(vector(table, "vtune")))
             supply = float(np.median(vector(table, "vdd")))
             points.append((volts, settled_frequency(time, tank, float(time[-1]), spacing_ns)))
         if len(points) < 5:

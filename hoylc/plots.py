@@ -94,6 +94,9 @@ def main(argv=None):
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"Error: cannot write {arguments.out}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0
 
 

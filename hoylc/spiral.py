@@ -380,7 +380,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.out:
-        arguments.out.write_text(netlist())
+        try:
+            arguments.out.write_text(netlist())
+        except OSError as error:
+            print(f"Error: cannot write {arguments.out}: {error.strerror}", file=sys.stderr)
+            return 1
     for name, value in figures().items():
         print(f"{name} = " + ("none" if value is None else f"{value:.4f}"))
     return 0

@@ -236,3 +236,23 @@ def test_stopped_tank_reads_as_settled_near_zero():
     growing = tone(time, 1e-4 * np.exp(time / 5e-9), 5.7e9)
     with pytest.raises(MeasureError, match="swing not settled"):
         measure.settled_swing(time, growing, time[-1])
+
+
+# ---------------------------------------------------------------------------
+# Tune
+# ---------------------------------------------------------------------------
+
+def test_tune_names_points_by_their_step_and_takes_the_inner_span(tmp_path):
+    time = np.arange(0, 30e-9, STEP)
+    for code in measure.TUNE_CODES:
+        for step in range(13):
+            volts = step / 10
+            freq = 5.3e9 + code * 0.1e9 + 0.2e9 * volts
+            write_table(tmp_path / f"tune_c{code}_{volts:.1f}.txt",
+                        {"time": time, "xdut.tankp": tone(time, 0.3, freq), "xdut.tankn": -tone(time, 0.3, freq),
+                         "vtune": volts - 0.002 + 0 * time, "vdd": 1.2 + 0 * time})
+    figures, _ = measure.tune(tmp_path, [], 10.0)
+    assert figures["f_c0_0000mv_ghz"] == pytest.approx(5.3, abs=1e-3)
+    assert figures["f_c7_1200mv_ghz"] == pytest.approx(6.24, abs=1e-3)
+    assert figures["span_c4_mhz"] == pytest.approx(240, abs=1)
+    assert figures["inner_span_c4_mhz"] == pytest.approx(160, abs=1)

@@ -131,3 +131,11 @@ def test_ngspice_ac_meets_targets(tmp_path):
     model = spiral.figures()
     assert extract.at(frequency, quality, 5.7e9) == pytest.approx(model["q_diff_5g7"], rel=1e-3)
     assert resonance / 1e9 == pytest.approx(model["srf_diff_ghz"], rel=1e-2)
+
+
+def test_cli_unwritable_output_fails_clearly(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "hoylc.spiral", "--out", str(tmp_path / "missing" / "coil.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert done.stderr.startswith("Error: cannot write")
+    assert "Traceback" not in done.stderr

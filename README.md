@@ -17,7 +17,45 @@ hoylc is a 5.7 GHz LC voltage-controlled oscillator for the 5 GHz WLAN uplink sy
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/hoylc.toml` on the schematic netlists (no block is drawn yet), the run that CI repeats. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs) and fast (ff, 1.32 V, -20 C, bcs). The rows that the specification states on extracted transistors are held to the schematic until the core, bank and varactor are drawn.
+
+| Row | Limit | Figure (worst corner) | Bench | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical, settled tank swing at code 4 | at least 400 mVpp | 1540 mVpp | osc | schematic | met |
+| function, the same at every corner | at least 400 mVpp | 1274 mVpp (slow) | osc | schematic | met |
+| startup, t90 after enable at code 0 | at most 40 ns | 5.03 ns (slow) | startup | schematic | met |
+| startup_mismatch, 10 seeds a corner | at most 40 ns | 5.23 ns (slow) | startup | schematic | met |
+| band_overlap, least adjacent overlap | at least 20 MHz | 84.7 MHz (slow) | bands | schematic | met |
+| band_low, lowest frequency | at most 5.5 GHz | 5.429 GHz (fast) | bands | schematic | met |
+| band_high, highest frequency | at least 5.9 GHz | 6.025 GHz (slow_cold) | bands | schematic | met |
+| swing, least over codes and vtune ends | at least 400 mVpp | 1035 mVpp (slow) | bands | schematic | met |
+| power at typical | at most 10 mW | 3.41 mW | osc | schematic | met |
+| phase_noise at slow, code 4 | at most -96 dBc/Hz | none | model | model | open, model not built |
+| phase_noise_stretch | at most -102 dBc/Hz | none | model | model | printed only, model not built |
+| model_frequency | at most 1% | none | model | model | open, model not built |
+| buffer_drive (project), output over tank swing | at least 0.8 | 0.598 (slow_cold) | osc | schematic | open, unmet after three attempts |
+| buffer_swing (project), output swing | at least 400 mVpp | 764 mVpp (slow) | osc | schematic | met |
+| device_stress (project), any two MOS terminals | at most 1.6 V | 1.44 V (fast) | osc | schematic | met |
+| enable_stress (project), the same through enable | at most 1.6 V | 1.43 V (fast) | startup | schematic | met |
+
+The figures at each corner are given in the next table, from the same run.
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| osc tank swing (mVpp) | 1540 | 1274 | 1693 | 1711 |
+| osc frequency at code 4, vtune = vdd/2 (GHz) | 5.766 | 5.635 | 5.651 | 5.846 |
+| osc output swing (mVpp) | 1010 | 764 | 1013 | 1189 |
+| osc supply power (mW) | 3.41 | 2.74 | 2.64 | 4.13 |
+| startup t90 (ns) | 3.38 | 5.03 | 3.37 | 2.56 |
+| bands lowest and highest frequency (GHz) | 5.319, 6.161 | 5.180, 6.065 | 5.181, 6.025 | 5.429, 6.217 |
+| bands least overlap (MHz) | 105.5 | 84.7 | 86.6 | 125.8 |
+| bands least swing (mVpp) | 1380 | 1035 | 1509 | 1601 |
+
+The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C (8.3 at 85 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests). Its curves are in `doc/inductor_lq.png`.
+
+Open items, each with its reason, are listed in `signoff/pending`: the oscillator model and its two rows, the buffer's 0.8 output ratio, the three drawn blocks with their rule scripts, the model and layout faults, the crossings run and the datasheet.
+
+A whole `signoff run signoff/hoylc.toml` takes about 7 to 8 minutes of wall time and 30 CPU-minutes on 8 cores. `.ci/run` prints its own wall time at its end.
 
 ## Set-up and use
 
