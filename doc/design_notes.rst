@@ -143,6 +143,7 @@ added capacitance that the band plan does not have.
 --------------------------------------------
 
 The first tune measure named each point by the median of its vtune node, which
-reads -2 mV at the 0 V step behind its 1 kohm feed, so the point was printed as ``f_c0_-002mv_ghz`` and the plot generator could not
-read it. Points are now named by the step in their file name. The typical and
-slow tune runs were measured again from their waveforms with the fixed code.
+reads -2 mV at the 0 V step behind its 1 kohm feed, so the point was printed
+as ``f_c0_-002mv_ghz`` and the plot generator could not read it. Points are
+now named by the step in their file name. The typical and slow tune runs were
+measured again from their waveforms with the fixed code.

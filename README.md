@@ -51,7 +51,7 @@ The figures at each corner are given in the next table, from the same run.
 | bands least overlap (MHz) | 105.5 | 84.7 | 86.6 | 125.8 |
 | bands least swing (mVpp) | 1380 | 1035 | 1509 | 1601 |
 
-The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C (8.3 at 85 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests). Its curves are in `doc/inductor_lq.png`.
+The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C (8.3 at 85 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests). Its curves are in `doc/inductor_lq.png`. The frequency against vtune at band codes 0, 4 and 7, from `make tune` at typical and slow (schematic), is in `doc/tune.png`. Inside 0.2 V to vdd - 0.2 V the fine tuning spans 172 to 229 MHz at typical and 152 to 203 MHz at slow.
 
 Open items, each with its reason, are listed in `signoff/pending`: the oscillator model and its two rows, the buffer's 0.8 output ratio, the three drawn blocks with their rule scripts, the model and layout faults, the crossings run and the datasheet.
 
