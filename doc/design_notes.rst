@@ -147,3 +147,15 @@ reads -2 mV at the 0 V step behind its 1 kohm feed, so the point was printed
 as ``f_c0_-002mv_ghz`` and the plot generator could not read it. Points are
 now named by the step in their file name. The typical and slow tune runs were
 measured again from their waveforms with the fixed code.
+
+2. Known model limits
+=====================
+
+The kit's nMOS model carries no channel resistance for a device used as a
+varactor, so the varactor's simulated Q (about 170) is too high. The varactor
+length was kept at 0.5 um rather than 1 um to hold its real Q near 20, at the
+cost of a smaller capacitance ratio.
+
+The coil model keeps the typical TopMetal2 sheet resistance at every corner,
+with only its temperature coefficient applied, so its Q does not follow the
+kit's resistance corners. This is listed as open.
