@@ -103,7 +103,8 @@ The findings and their coverage are listed in the next table.
      - The CI budget summed to 84 to 95 CPU-minutes.
      - medium
      - Seeded, shorter windows, faults only on short rows.
-     - CI wall time is printed by ``.ci/run`` and kept in the README.
+     - CI wall time is printed by ``.ci/run`` and kept in the README (350 s
+       on 8 cores for the run on a clean clone).
    * - D10
      - The core needs about 0.15 pF per side, and the least overlap lies
        between codes 0, 1 and 2 at wcs.

@@ -55,7 +55,7 @@ The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27
 
 Open items, each with its reason, are listed in `signoff/pending`: the oscillator model and its two rows, the buffer's 0.8 output ratio, the three drawn blocks with their rule scripts, the model and layout faults, the crossings run and the datasheet.
 
-A whole `signoff run signoff/hoylc.toml` takes about 7 to 8 minutes of wall time and 30 CPU-minutes on 8 cores. `.ci/run` prints its own wall time at its end.
+The whole of `.ci/run` on a clean clone, faults included, took 350 s of wall time on 8 cores, and one `signoff run` takes about 30 CPU-minutes. `.ci/run` prints its own wall time at its end.
 
 ## Set-up and use
 
