@@ -1,11 +1,11 @@
 # ---------------------------------------------------------------------------
-# measure.py  figures of the osc, startup and bands benches
+# measure.py  figures of the oscillating benches
 # ---------------------------------------------------------------------------
 """Figures of the oscillating benches, read from the waveforms that each deck writes.
 
 Run as the post step of a bench, from the project's root:
 
-    python3 -m hoylc.measure osc|startup|bands [--dir RUN_FOLDER]
+    python3 -m hoylc.measure osc|startup|bands|tune [--dir RUN_FOLDER]
 
 It prints ``name = value`` lines, or ``Error: ...`` and no figure where a
 quantity has not settled or a waveform is missing or garbled.
@@ -20,7 +20,7 @@ import numpy as np
 
 from hoylc import stress
 from hoylc.waveform import (MeasureError, frequency, mean, peak_to_peak, read_table,
-                            rising_crossings, vector)
+                            rising_crossings, vector, window)
 
 NS = 1e-9
 
@@ -90,17 +90,16 @@ def osc(folder, roots, spacing_ns):
     table = read_table(Path(folder) / "osc.txt")
     time, tank = differential(table)
     stop = float(time[-1])
-    figures = {}
+    figures, notes = {}, []
 
     swing = settled_swing(time, tank, stop)
-    notes = []
-    if swing < STOPPED_V:
-        notes.append("the tank has stopped, so it has no frequency")
-    else:
-        figures["freq_ghz"] = settled_frequency(time, tank, stop, spacing_ns) / 1e9
-
     _, out = differential(table, "outp", "outn")
     out_swing = settled_swing(time, out, stop)
+    if swing < STOPPED_V:
+        notes.append("the tank has stopped, so it has no frequency and no output ratio")
+    else:
+        figures["freq_ghz"] = settled_frequency(time, tank, stop, spacing_ns) / 1e9
+        figures["out_ratio"] = out_swing / swing
 
     supply = vector(table, "vdd")
     current = -vector(table, "vdd#branch")
@@ -112,8 +111,6 @@ def osc(folder, roots, spacing_ns):
 
     figures["swing_mvpp"] = swing * 1e3
     figures["out_mvpp"] = out_swing * 1e3
-    if swing >= STOPPED_V:
-        figures["out_ratio"] = out_swing / swing
     figures["power_mw"] = power * 1e3
     figures["stress_v"] = worst
     return figures, notes + [f"largest stress at {where}"]
@@ -134,7 +131,7 @@ def startup(folder, roots, spacing_ns):
     low, high = GROWTH_LEVELS
     growth = (first_reach(time, tank, high * swing / 2) - first_reach(time, tank, low * swing / 2)) / np.log(high / low)
 
-    _, early = _span(time, tank, SEED_TIME_NS * NS, (SEED_TIME_NS + SEED_WINDOW_NS) * NS)
+    _, early = window(time, tank, SEED_TIME_NS * NS, (SEED_TIME_NS + SEED_WINDOW_NS) * NS)
     seed = float(np.max(np.abs(early)))
     if seed * 1e6 < SEED_FLOOR_UV:
         raise MeasureError(f"seed {seed * 1e6:.1f} uV at 1 ns is below {SEED_FLOOR_UV:g} uV")
@@ -154,13 +151,6 @@ def first_reach(time, values, level):
     return float(time[reached[0]])
 
 
-def _span(time, values, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 4:
-        raise MeasureError(f"too few samples between {start / NS:g} and {stop / NS:g} ns")
-    return time[keep], values[keep]
-
-
 def band_ranges(points):
     """Each code's (low, high) frequency from its two vtune ends."""
     return {code: (min(points[code, end] for end in TUNE_ENDS), max(points[code, end] for end in TUNE_ENDS))
@@ -174,7 +164,7 @@ def overlaps(ranges):
 
 
 def bands(folder, roots, spacing_ns):
-    points, swings, notes = {}, {}, []
+    points, swings = {}, {}
     for code in BAND_CODES:
         for end in TUNE_ENDS:
             table = read_table(Path(folder) / f"band_c{code}_{end}.txt")
@@ -191,12 +181,12 @@ def bands(folder, roots, spacing_ns):
     figures["fmax_ghz"] = max(points.values()) / 1e9
     figures["overlap_mhz"] = min(gaps.values()) / 1e6
     figures["swing_mvpp"] = min(swings.values()) * 1e3
-    return figures, notes
+    return figures, []
 
 
 def tune(folder, roots, spacing_ns):
     """Frequency at each vtune step of codes 0, 4 and 7, and the span inside 0.2 V of the rails."""
-    figures, notes = {}, []
+    figures = {}
     for code in TUNE_CODES:
         points = []
         for path in sorted(Path(folder).glob(f"tune_c{code}_*.txt")):
@@ -216,7 +206,7 @@ def tune(folder, roots, spacing_ns):
         inner = [freq for volts, freq in points if TUNE_MARGIN_V - 0.01 <= volts <= supply - TUNE_MARGIN_V + 0.01]
         figures[f"span_c{code}_mhz"] = (max(freq for _, freq in points) - min(freq for _, freq in points)) / 1e6
         figures[f"inner_span_c{code}_mhz"] = (max(inner) - min(inner)) / 1e6
-    return figures, notes
+    return figures, []
 
 
 BENCHES = {"osc": osc, "startup": startup, "bands": bands, "tune": tune}
