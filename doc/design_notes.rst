@@ -148,6 +148,15 @@ as ``f_c0_-002mv_ghz`` and the plot generator could not read it. Points are
 now named by the step in their file name. The typical and slow tune runs were
 measured again from their waveforms with the fixed code.
 
+1.14 Planted fault that did not apply
+-------------------------------------
+
+The patch of the fault core_pair_miswired was first made against an older
+vco_core.spice. A later change to the comment of the line above its hunk left
+the patch without its context, so the faults check reported an error instead of
+a catch (whole sign-off run before CI). The patch was made again from the
+current netlist, and the faults check then caught both planted faults.
+
 2. Known model limits
 =====================
 
