@@ -4,9 +4,12 @@
 
 PYTHON  ?= python3
 CORNER  ?= typical
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# crossings.toml holds the corners that are run once outside CI
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+DRAWN   := vco_core band_bank varactor
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install inductor run test pytest signoff seed tune clean
+.PHONY: all install inductor layout run test pytest signoff seed tune crossings mismatch clean
 
 all: inductor
 
@@ -20,6 +23,15 @@ inductor: netlist/inductor.spice
 netlist/inductor.spice: hoylc/spiral.py
 	$(PYTHON) -m hoylc.spiral --out $@
 
+# Drawn blocks, GDS under build/layout
+# Each script runs in build/layout, so Magic's own files stay out of the tree.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1; \
+	  status=$$?; [ $$status -eq 0 ] && [ -s $*.gds ] || { cat $*.log; echo "Error: layout/$*.tcl wrote no GDS"; exit 1; }
+
 # Oscillator at one corner
 run: inductor
 	signoff sim signoff/hoylc.toml osc --corner $(CORNER)
@@ -30,7 +42,7 @@ test: pytest signoff
 pytest: inductor
 	$(PYTHON) -m pytest -q
 
-signoff: inductor
+signoff: inductor layout
 	@mkdir -p build; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \
@@ -45,6 +57,31 @@ seed: inductor
 
 tune: inductor
 	for corner in typical slow; do signoff sim signoff/hoylc.toml tune --corner $$corner --samples 0 || exit 1; done
+
+# Corner crossings, once outside CI, recorded in doc/crossings.rst
+# Each crossing runs in its own folder on one core; the record keeps failures too.
+CROSSINGS        := ss_cold_typ ff_hot_low tt_high_cold slow_bcs fast_wcs
+CROSSING_BENCHES := core bias bank varactor buffer osc pd startup bands
+
+crossings: inductor layout
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m hoylc.crossings build/crossings $(CROSSINGS) > build/crossings/record.rst
+	mv build/crossings/record.rst doc/crossings.rst
+
+# Start-up over 40 mismatch seeds at each corner of the row, once outside CI
+MISMATCH_CORNERS := typical slow slow_cold fast
+
+mismatch: inductor layout
+	@mkdir -p build/mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/hoylc.toml startup --corner $$corner --samples 40 -j 2 \
+	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 & \
+	done; wait
+	cat build/mismatch/*.log
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * bands.sp  hoylc at every band code and both vtune ends
 * ---------------------------------------------------------------------------
 
-.param code=0 tune=0 enable0=1 kick=0.3
+.param code=0 tune=0 enable0=1 enable1=1 kick=0.3
 .include benches/drive.inc
 .include netlist/hoylc.spice
 .include netlist/inductor.spice
@@ -15,11 +15,11 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   alterparam tune = 0
   reset
-  tran 4p 70n 0 4p
+  tran 4p 80n 0 4p
   wrdata band_c{$code}_lo.txt xdut.tankp xdut.tankn
   alterparam tune = 1
   reset
-  tran 4p 70n 0 4p
+  tran 4p 80n 0 4p
   wrdata band_c{$code}_hi.txt xdut.tankp xdut.tankn
 end
 .endc

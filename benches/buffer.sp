@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* buffer.sp  output buffer gain, supply current and stress
+* buffer.sp  output buffer gain and supply current
 * ---------------------------------------------------------------------------
 
 .param fosc=5.7g vcm=0.65 amp=0.3 rtank=300
@@ -27,6 +27,7 @@ cln   outn  0 40f
 set noaskquit
 set omega = 35.814156e9
 set period = 175.438596e-12
+save tankp tankn outp outn srcp vdd#branch
 
 * tank load per side
 ac lin 1 5.7g 5.7g
@@ -47,46 +48,6 @@ let out_mvpp = out_pp*1e3
 let gain     = out_pp/in_pp
 let idd_ma   = idd*1e3
 print in_mvpp out_mvpp gain idd_ma
-
-* Stress at 0.6 V peak per side, the swing expected at fast
-alter @vsp[sin] = [ 0.65 0.6 5.7g 0 0 0 ]
-alter @vsn[sin] = [ 0.65 0.6 5.7g 0 0 180 ]
-tran 1p 40n 36n 2p
-let vg   = v(xdut.gp)
-let vo   = v(outp)
-let vb   = v(vbn)
-let vs   = v(vdd)
-let vr   = v(xdut.vgb)
-let vk   = v(xdut.stk)
-let worst = 0
-* follower
-let pair = vecmax(abs(vg - vs))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vg - vo))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vg))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vs - vo))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vs))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-* sink
-let pair = vecmax(abs(vo - vb))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vo))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vb))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-* bias stack
-let pair = vecmax(abs(vr - vk))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vr))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let pair = vecmax(abs(vk))
-let worst = (pair gt worst)*pair + (pair le worst)*worst
-let stress_v = worst
-let gate_max_v = vecmax(vg)
-print stress_v gate_max_v
 .endc
 
 .end

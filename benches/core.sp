@@ -1,36 +1,87 @@
 * ---------------------------------------------------------------------------
-* core.sp  vco_core bias point testbench
+* core.sp  vco_core bias point and pair gm testbench
 * ---------------------------------------------------------------------------
 
-* supplies and pins
-vdd vdd 0 {vdd}
-vss vss 0 0
-ven ein 0 {vdd}
-ren ein en 1k
-iref iref 0 50u
+.include netlist/bias.spice
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+vdd   vdd  0 {vdd}
+vss   vss  0 0
+ven   ein  0 {vdd}
+ren   ein  en 1k
+iref  iref 0 50u
 riref iref 0 100k
 
-* core with its bias, coil replaced by a DC path
 xbias vdd vss iref en en_n vbp vbn vbv bias
-xdut vdd vss vbp en_n ctd tankp tankn vco_core
-vtail ctd ct 0
-rcoilp ct tankp 5
-rcoiln ct tankn 5
+
+* ---------------------------------------------------------------------------
+* Core with the coil replaced by a DC path
+* ---------------------------------------------------------------------------
+* The tail current returns from ct through the ammeter vtail to cm, and the
+* two tank sources hold tankp and tankn at cm + dv/2 and cm - dv/2. The pair
+* sets cm itself, so the tank common mode sits where the tail puts it.
+xdut  vdd vss vbp en_n ct tankp tankn vco_core
+vtail ct    cm    0
+vdp   tankp cm    0
+vdn   cm    tankn 0
 
 .control
 option noinit
+save vdd xdut.src vtail#branch vdp#branch vdn#branch
+
+* tank loss at band code 0
+* 2/Rp with Rp = 1.0 kohm differential, the least settled swing at slow read
+* by the bands bench of the first cut.
+set loss = 2.0e-3
+set dv = 0.01
+
+* bias point
 op
+let scratch = i(vtail)
+set tail = $&scratch
+let scratch = v(vdd) - v(xdut.src)
+set switch_drop = $&scratch
 
-let tail_ma = i(vtail)*1e3
-let gm_ms = @n.xdut.xm1.nsg13_lv_nmos[gm]*1e3
-print tail_ma gm_ms
-let gm_ms = @n.xdut.xm2.nsg13_lv_nmos[gm]*1e3
-print gm_ms
+* pair conductance, one step each way
+* The drain current of XM1 enters tankp and that of XM2 leaves tankn through
+* the sources, so (i1 - i2)/2 is the differential current. The gm read here
+* is each device's gm less its gds, the part that cancels the tank loss.
+let step = $dv/2
+alter vdp dc = $&step
+alter vdn dc = $&step
+op
+let scratch = (-i(vdp) - i(vdn))/2
+set id_up = $&scratch
+let step = -$dv/2
+alter vdp dc = $&step
+alter vdn dc = $&step
+op
+let scratch = (-i(vdp) - i(vdn))/2
+set id_down = $&scratch
+alter vdp dc = 0
+alter vdn dc = 0
 
-let switch_drop_mv = (v(vdd)-v(xdut.src))*1e3
-let tail_vds_margin_mv = (v(xdut.src)-v(ctd)-abs(@n.xdut.xm3.nsg13_lv_pmos[vdss]))*1e3
-let ct_v = v(ct)
-print switch_drop_mv tail_vds_margin_mv ct_v
+* tail headroom
+* ct is moved 0.1 V each way. At slow_cold a tail with exactly 0.1 V over its
+* Vdsat changes its current by about 7 %, and one at the edge of saturation by
+* about 17 %.
+alter vtail dc = 0.1
+op
+let scratch = i(vtail)
+set tail_high = $&scratch
+alter vtail dc = -0.1
+op
+let scratch = i(vtail)
+set tail_low = $&scratch
+
+let gm_ms = -($id_up - $id_down)/$dv*1e3
+let gm_ratio = gm_ms*1e-3/$loss
+let tail_ma = $tail*1e3
+let switch_drop_mv = $switch_drop*1e3
+let tail_shift_pct = ($tail_low - $tail_high)/$tail*100
+print gm_ms gm_ratio tail_ma switch_drop_mv tail_shift_pct
 .endc
 
 .end

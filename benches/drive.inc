@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * drive.inc  pin drive, loads and tank seed of the hoylc benches
 * ---------------------------------------------------------------------------
-* The including deck sets code, tune, enable0 and kick.
+* The including deck sets code, tune, enable0, enable1 and kick. en starts at
+* enable0 and moves to enable1 over 100 ps, both as fractions of vdd.
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -11,7 +12,7 @@
 vdd vdd 0 {vdd}
 
 * pins through 1 kohm
-ven     en_drive    0 pwl(0 {enable0*vdd} 100p {vdd})
+ven     en_drive    0 pwl(0 {enable0*vdd} 100p {enable1*vdd})
 ren     en_drive    en    1k
 vband0  band0_drive 0 {bit0*vdd}
 rband0  band0_drive band0 1k

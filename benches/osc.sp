@@ -1,7 +1,7 @@
 * osc.sp  hoylc running at band code 4 and vtune = vdd/2
 * ---------------------------------------------------------------------------
 
-.param code=4 tune=0.5 enable0=1 kick=0.3
+.param code=4 tune=0.5 enable0=1 enable1=1 kick=0.3
 .include benches/drive.inc
 .include netlist/hoylc.spice
 .include netlist/inductor.spice
@@ -11,18 +11,23 @@
 set wr_vecnames
 set wr_singlescale
 
+* Node voltages and source currents, without the device models' internal
+* nodes, and only the last 25 ns of each run, which hold the settling windows
+* and the settled stress.
+save nointernals
+
 * running point
-tran 4p 100n 0 4p
+tran 4p 100n 75n 4p
 wrdata osc.txt all
 
-* vtune ends, for device stress only
+* vtune ends, for device stress only, each run to a settled state
 alterparam tune = 0
 reset
-tran 4p 12n 0 4p
+tran 4p 70n 45n 4p
 wrdata osc_tune_lo.txt all
 alterparam tune = 1
 reset
-tran 4p 12n 0 4p
+tran 4p 70n 45n 4p
 wrdata osc_tune_hi.txt all
 .endc
 

@@ -1,7 +1,7 @@
 * tune.sp  hoylc frequency against vtune at band codes 0, 4 and 7
 * ---------------------------------------------------------------------------
 
-.param code=0 tune=0 enable0=1 kick=0.3
+.param code=0 tune=0 enable0=1 enable1=1 kick=0.3
 .include benches/drive.inc
 .include netlist/hoylc.spice
 .include netlist/inductor.spice

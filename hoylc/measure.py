@@ -5,7 +5,7 @@
 
 Run as the post step of a bench, from the project's root:
 
-    python3 -m hoylc.measure osc|startup|bands|tune [--dir RUN_FOLDER]
+    python3 -m hoylc.measure osc|startup|bands|tune|pd [--dir RUN_FOLDER]
 
 It prints ``name = value`` lines, or ``Error: ...`` and no figure where a
 quantity has not settled or a waveform is missing or garbled.
@@ -90,6 +90,7 @@ def osc(folder, roots, spacing_ns):
     table = read_table(Path(folder) / "osc.txt")
     time, tank = differential(table)
     stop = float(time[-1])
+    start = stop - WINDOW_NS * NS
     figures, notes = {}, []
 
     swing = settled_swing(time, tank, stop)
@@ -103,17 +104,42 @@ def osc(folder, roots, spacing_ns):
 
     supply = vector(table, "vdd")
     current = -vector(table, "vdd#branch")
-    start = stop - WINDOW_NS * NS
     power = mean(time, supply * current, start, stop)
+    ripple = peak_to_peak(time, vector(table, "vtune"), start, stop)
 
-    tables = [table] + [read_table(Path(folder) / f"osc_tune_{end}.txt") for end in TUNE_ENDS]
+    # Stress counts only from runs that have settled, because the varactor
+    # and buffer gates take about 16 ns to find their bias after the seed.
+    tables = [table]
+    for end in TUNE_ENDS:
+        extra = read_table(Path(folder) / f"osc_tune_{end}.txt")
+        extra_time, extra_tank = differential(extra)
+        settled_swing(extra_time, extra_tank, float(extra_time[-1]))
+        settled_frequency(extra_time, extra_tank, float(extra_time[-1]), spacing_ns)
+        tables.append(extra)
     worst, where = device_stress(folder, tables, roots)
 
     figures["swing_mvpp"] = swing * 1e3
     figures["out_mvpp"] = out_swing * 1e3
     figures["power_mw"] = power * 1e3
+    figures["vtune_ripple_mvpp"] = ripple * 1e3
     figures["stress_v"] = worst
     return figures, notes + [f"largest stress at {where}"]
+
+
+def pd(folder, roots, spacing_ns):
+    """Tank swing and supply current with en held low from the start."""
+    table = read_table(Path(folder) / "pd.txt")
+    time, tank = differential(table)
+    stop = float(time[-1])
+    start = stop - WINDOW_NS * NS
+
+    supply = vector(table, "vdd")
+    if np.max(vector(table, "en")) > 0.5 * float(np.median(supply)):
+        raise MeasureError("en rose above vdd/2 during the power-down run")
+
+    swing = settled_swing(time, tank, stop)
+    current = mean(time, -vector(table, "vdd#branch"), start, stop)
+    return {"swing_mvpp": swing * 1e3, "idd_ua": current * 1e6}, []
 
 
 def startup(folder, roots, spacing_ns):
@@ -209,7 +235,7 @@ def tune(folder, roots, spacing_ns):
     return figures, []
 
 
-BENCHES = {"osc": osc, "startup": startup, "bands": bands, "tune": tune}
+BENCHES = {"osc": osc, "startup": startup, "bands": bands, "tune": tune, "pd": pd}
 
 
 # ---------------------------------------------------------------------------

@@ -9,6 +9,10 @@ Ls, skin-effect Rs, Cox and Rsi parallel Csi to the substrate.  The coil is
 split into two coupled halves (tankp-ct and ct-tankn), each a pi section,
 with the substrate network placed at both ends and at the centre tap.
 
+The TopMetal2 sheet resistance follows the kit's resistance corners. The
+model takes it as an input, and the netlist writes Rs as an expression of the
+parameter ``topmetal2_sheet`` that every deck must define.
+
 Run ``python3 -m hoylc.spiral --out netlist/inductor.spice`` to write the
 netlist and print its figures.
 """
@@ -39,7 +43,8 @@ class Stack:
 
     # SG13G2 Process Specification, section 2.16 (TTM2)
     thickness: float = 3.0e-6
-    # SG13G2 Process Specification, section 2.13 (RSTM2 target, DC)
+    # SG13G2 Process Specification, section 2.13 (RSTM2 target, DC); the
+    # kit's extraction rules give 0.015 at wcs and 0.007 at bcs
     sheet_resistance: float = 0.011
     # SG13G2 Process Specification, section 2.13 (TC1RSTM2, 3800 ppm/K)
     tc1: float = 3.8e-3
@@ -157,6 +162,16 @@ def series_resistance(stack, length, width, frequency):
     delta = skin_depth(stack, frequency)
     return length / (stack.conductivity * delta * width
                      * (1.0 - math.exp(-stack.thickness / delta)))
+
+
+def series_resistance_expression(stack, length, width, frequency, sheet="topmetal2_sheet"):
+    """series_resistance as an ngspice expression of the sheet resistance parameter.
+
+    With sigma = 1 / (sheet * t), the skin depth is sqrt(2 * sheet * t / (omega * mu0)).
+    """
+    depth = f"sqrt({2 * stack.thickness / (2 * math.pi * frequency * MU0):.8g}*{sheet})"
+    return (f"{length / width * stack.thickness:.8g}*{sheet}"
+            f"/({depth}*(1-exp(-{stack.thickness:.8g}/{depth})))")
 
 
 def coil_capacitance(stack, geometry):
@@ -321,9 +336,10 @@ COMMAND = "python3 -m hoylc.spiral"
 
 
 def netlist(geometry=None, stack=Stack()):
-    """Text of netlist/inductor.spice."""
+    """Text of netlist/inductor.spice, with Rs an expression of topmetal2_sheet."""
     geometry = geometry or DESIGN
     values = elements(geometry, stack)
+    expression = series_resistance_expression(stack, geometry.length / 2, geometry.width, DESIGN_FREQUENCY)
     rule = "* " + "-" * 75
 
     def line(name, first, second, value, reason):
@@ -332,7 +348,7 @@ def netlist(geometry=None, stack=Stack()):
     def number(value):
         return f"{value:.6g}"
 
-    resistance = f"tm2_trace r={number(values.resistance)}"
+    resistance = "tm2_trace r={rs_half}"
     return "\n".join([
         rule,
         "* inductor.spice  centre-tapped TopMetal2 spiral model",
@@ -342,9 +358,13 @@ def netlist(geometry=None, stack=Stack()):
         f"s {geometry.spacing * 1e6:g} um, din {geometry.inner_diameter * 1e6:g} um, "
         f"dout {geometry.outer_diameter * 1e6:g} um",
         "* Rs holds its 5.7 GHz skin-effect value at every frequency, so the DC",
-        "* drop across the coil reads high by the same factor.",
+        "* drop across the coil reads high by the same factor. Every deck must",
+        "* define topmetal2_sheet, the TopMetal2 sheet resistance in ohm per square.",
         "",
         ".subckt inductor tankp tankn ct vss",
+        "",
+        "* skin-effect Rs of one half",
+        f".param rs_half = {{{expression}}}",
         "",
         "* TopMetal2 temperature coefficient",
         f".model tm2_trace r tc1={number(values.tc1)} tnom={TNOM:g}",
@@ -377,7 +397,13 @@ def netlist(geometry=None, stack=Stack()):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, help="netlist file to write")
+    parser.add_argument("--sheet", type=float, default=Stack.sheet_resistance,
+                        help="TopMetal2 sheet resistance of the printed figures, ohm per square")
+    parser.add_argument("--temp", type=float, default=TNOM, help="temperature of the printed figures, C")
     arguments = parser.parse_args(argv)
+    if not arguments.sheet > 0:
+        print("Error: the sheet resistance must be positive", file=sys.stderr)
+        return 1
 
     if arguments.out:
         try:
@@ -385,7 +411,8 @@ def main(argv=None):
         except OSError as error:
             print(f"Error: cannot write {arguments.out}: {error.strerror}", file=sys.stderr)
             return 1
-    for name, value in figures().items():
+    stack = Stack(sheet_resistance=arguments.sheet)
+    for name, value in figures(stack=stack, temperature=arguments.temp).items():
         print(f"{name} = " + ("none" if value is None else f"{value:.4f}"))
     return 0
 

@@ -24,11 +24,11 @@ XMIP2 on2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMIN2 on2 band2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * ---------------------------------------------------------------------------
-* Unit 0, 17 fF step per side
+* Unit 0, 23 fF step per side
 * ---------------------------------------------------------------------------
-XC0P  tankp sp0 cap_cmim w=4.0u l=4.0u             ; step 17 fF through the off residue
-XC0N  tankn sn0 cap_cmim w=4.0u l=4.0u
-XMS0  sp0 on0 sn0 vss sg13_lv_nmos w=11u l=0.13u ng=5   ; unit Q above 20 at slow, odd ng keeps sp0 and sn0 alike
+XC0P  tankp sp0 cap_cmim w=4.6u l=4.6u             ; step 23 fF through the off residue
+XC0N  tankn sn0 cap_cmim w=4.6u l=4.6u
+XMS0  sp0 on0 sn0 vss sg13_lv_nmos w=14.3u l=0.13u ng=7 ; unit Q above 20 at slow, odd ng keeps sp0 and sn0 alike
 XMD0P sp0 on0 vss vss sg13_lv_nmos w=1u l=0.13u    ; DC pull-down only
 XMD0N sn0 on0 vss vss sg13_lv_nmos w=1u l=0.13u
 XRB0P sp0 mid0 vss rppd w=0.5u l=58u b=0           ; 30 kohm, light loss on the off unit
@@ -39,11 +39,11 @@ XMT0N mid0 band0 vmid vss sg13_lv_nmos w=0.5u l=0.13u   ; pass gate, no DC load
 XMT0P mid0 on0   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------------------
-* Unit 1, 34 fF step per side
+* Unit 1, 46 fF step per side
 * ---------------------------------------------------------------------------
-XC1P  tankp sp1 cap_cmim w=5.55u l=5.55u           ; step 34 fF through the off residue
-XC1N  tankn sn1 cap_cmim w=5.55u l=5.55u
-XMS1  sp1 on1 sn1 vss sg13_lv_nmos w=22u l=0.13u ng=9   ; twice unit 0
+XC1P  tankp sp1 cap_cmim w=6.38u l=6.38u           ; step 46 fF through the off residue
+XC1N  tankn sn1 cap_cmim w=6.38u l=6.38u
+XMS1  sp1 on1 sn1 vss sg13_lv_nmos w=28.6u l=0.13u ng=13 ; twice unit 0
 XMD1P sp1 on1 vss vss sg13_lv_nmos w=1u l=0.13u
 XMD1N sn1 on1 vss vss sg13_lv_nmos w=1u l=0.13u
 XRB1P sp1 mid1 vss rppd w=0.5u l=58u b=0
@@ -52,11 +52,11 @@ XMT1N mid1 band1 vmid vss sg13_lv_nmos w=0.5u l=0.13u
 XMT1P mid1 on1   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------------------
-* Unit 2, 68 fF step per side
+* Unit 2, 93 fF step per side
 * ---------------------------------------------------------------------------
-XC2P  tankp sp2 cap_cmim w=7.8u l=7.8u             ; step 68 fF through the off residue
-XC2N  tankn sn2 cap_cmim w=7.8u l=7.8u
-XMS2  sp2 on2 sn2 vss sg13_lv_nmos w=44u l=0.13u ng=19  ; four times unit 0
+XC2P  tankp sp2 cap_cmim w=8.97u l=8.97u           ; step 93 fF through the off residue
+XC2N  tankn sn2 cap_cmim w=8.97u l=8.97u
+XMS2  sp2 on2 sn2 vss sg13_lv_nmos w=57.2u l=0.13u ng=25 ; four times unit 0
 XMD2P sp2 on2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMD2N sn2 on2 vss vss sg13_lv_nmos w=1u l=0.13u
 XRB2P sp2 mid2 vss rppd w=0.5u l=58u b=0
@@ -65,27 +65,11 @@ XMT2N mid2 band2 vmid vss sg13_lv_nmos w=0.5u l=0.13u
 XMT2P mid2 on2   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------------------
-* Fixed band origin, 170 fF per side
+* Fixed band origin, 135 fF per side
 * ---------------------------------------------------------------------------
 * Two capacitors in opposite senses keep the plate parasitics alike on both
 * tank nodes.
-XCFA  tankp tankn cap_cmim w=5.3u l=5.3u           ; centres the bands on 5.7 GHz
-XCFB  tankn tankp cap_cmim w=5.3u l=5.3u
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-XCWTP tankp vss cparasitic c=3f
-XCWTN tankn vss cparasitic c=3f
-XCWP0 sp0   vss cparasitic c=1f
-XCWN0 sn0   vss cparasitic c=1f
-XCWP1 sp1   vss cparasitic c=1.5f
-XCWN1 sn1   vss cparasitic c=1.5f
-XCWP2 sp2   vss cparasitic c=2f
-XCWN2 sn2   vss cparasitic c=2f
-XCWG0 on0   vss cparasitic c=2f
-XCWG1 on1   vss cparasitic c=2f
-XCWG2 on2   vss cparasitic c=2f
-XCWM  vmid  vss cparasitic c=2f
+XCFA  tankp tankn cap_cmim w=4.7u l=4.7u           ; centres the bands on 5.7 GHz
+XCFB  tankn tankp cap_cmim w=4.7u l=4.7u
 
 .ends band_bank

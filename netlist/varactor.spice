@@ -16,18 +16,19 @@ XRBP  gp vbv vss rppd w=0.5u l=65u b=0             ; 30 kohm at bcs, the least a
 XRBN  gn vbv vss rppd w=0.5u l=65u b=0
 
 * ---------------------------------------------------------------------------
-* Varactors, source and drain on vtune
+* Tuning filter
 * ---------------------------------------------------------------------------
-XMVP  vtune gp vtune vss sg13_lv_nmos w=10u l=0.5u ng=5  ; 33 fF large-signal swing at slow
-XMVN  vtune gn vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+* The varactors draw an even-order current at twice the oscillation frequency,
+* which would ripple the loop filter. XCT returns it to vss, and XRT keeps it
+* off the pin. XRT is common to both sides, so its noise must stay 10 dB under
+* the two gate resistors together (Rt at most 30k / 2 / 10 = 1.5 kohm).
+XRT   vtune vtf vss rppd w=1u l=3.5u b=0           ; about 1 kohm, 12 dB under the gate resistors
+XCT   vtf vss cap_cmim w=26u l=26u                 ; 1 pF, 14 ohm at 11.4 GHz
 
 * ---------------------------------------------------------------------------
-* Wire loads
+* Varactors, source and drain on the filtered vtune
 * ---------------------------------------------------------------------------
-XCWTP tankp vss cparasitic c=2f
-XCWTN tankn vss cparasitic c=2f
-XCWGP gp    vss cparasitic c=1f
-XCWGN gn    vss cparasitic c=1f
-XCWVT vtune vss cparasitic c=3f
+XMVP  vtf gp vtf vss sg13_lv_nmos w=10u l=0.5u ng=5  ; 33 fF large-signal swing at slow
+XMVN  vtf gn vtf vss sg13_lv_nmos w=10u l=0.5u ng=5
 
 .ends varactor

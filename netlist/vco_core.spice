@@ -4,7 +4,7 @@
 .subckt vco_core vdd vss vbp en_n ct tankp tankn
 
 * cross-coupled pair
-XM1 tankp tankn vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; 5.1 mS at slow, 2.6 times the loss of code 0
+XM1 tankp tankn vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; 4.8 mS less gds at slow, 2.4 times the loss of code 0
 XM2 tankn tankp vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; matches XM1
 
 * tail and power switch
@@ -16,11 +16,5 @@ XM4 src en_n vdd vdd sg13_lv_pmos w=48u  l=0.13u ng=15    ; under 55 mV at slow,
 * running level. Without it the common mode steps by about 0.4 V at enable and
 * kicks the AC-coupled varactor gates past 1.6 V to vss at fast.
 XM5 ct  vbp  vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1       ; one bias unit, 50 uA
-
-* wire loads
-XCW1 tankp vss cparasitic c=10f
-XCW2 tankn vss cparasitic c=10f
-XCW3 ct    vss cparasitic c=20f
-XCW4 src   vss cparasitic c=5f
 
 .ends vco_core

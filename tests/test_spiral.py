@@ -109,17 +109,24 @@ def test_netlist_regenerates_through_cli(tmp_path):
     assert out.read_text() == NETLIST.read_text()
 
 
-def test_ngspice_ac_meets_targets(tmp_path):
+def run_coil_ac(folder, sheet=None):
+    """Two-port Y of the committed coil netlist from ngspice, at one sheet resistance."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    shutil.copy(DECK, tmp_path / DECK.name)
-    shutil.copy(NETLIST, tmp_path / NETLIST.name)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run([ngspice, "-b", DECK.name], cwd=tmp_path,
+    shutil.copy(DECK, folder / DECK.name)
+    shutil.copy(NETLIST, folder / NETLIST.name)
+    (folder / "sheet.spice").write_text("" if sheet is None else f".param topmetal2_sheet = {sheet}\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run([ngspice, "-b", DECK.name], cwd=folder,
                             capture_output=True, text=True, timeout=60)
+    return result, folder / "inductor_ac.txt"
+
+
+def test_ngspice_ac_meets_targets(tmp_path):
+    result, table = run_coil_ac(tmp_path, spiral.Stack().sheet_resistance)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    frequency, y = extract.read_wrdata(tmp_path / "inductor_ac.txt")
+    frequency, y = extract.read_wrdata(table)
     inductance, quality = extract.differential(frequency, y)
     assert extract.at(frequency, inductance, 1e9) == pytest.approx(L0_DIFF, rel=0.03)
     assert extract.at(frequency, inductance, 0.5e9) == pytest.approx(L0_DIFF, rel=0.03)
@@ -131,6 +138,31 @@ def test_ngspice_ac_meets_targets(tmp_path):
     model = spiral.figures()
     assert extract.at(frequency, quality, 5.7e9) == pytest.approx(model["q_diff_5g7"], rel=1e-3)
     assert resonance / 1e9 == pytest.approx(model["srf_diff_ghz"], rel=1e-2)
+
+
+@pytest.mark.parametrize("sheet", [0.007, 0.015])
+def test_ngspice_follows_sheet_resistance(tmp_path, sheet):
+    """The kit's bcs and wcs TopMetal2 sheet resistance, netlist against model."""
+    result, table = run_coil_ac(tmp_path, sheet)
+    assert result.returncode == 0, result.stdout + result.stderr
+    frequency, y = extract.read_wrdata(table)
+    inductance, quality = extract.differential(frequency, y)
+    model = spiral.figures(stack=spiral.Stack(sheet_resistance=sheet))
+    assert extract.at(frequency, quality, 5.7e9) == pytest.approx(model["q_diff_5g7"], rel=1e-3)
+    assert extract.at(frequency, inductance, 1e9) == pytest.approx(model["l0_diff_nh"] * 1e-9, rel=1e-3)
+
+
+def test_sheet_resistance_moves_q_the_right_way():
+    # Rs grows as sqrt(sheet) once the skin depth is under the thickness
+    low = spiral.figures(stack=spiral.Stack(sheet_resistance=0.007))["q_diff_5g7"]
+    high = spiral.figures(stack=spiral.Stack(sheet_resistance=0.015))["q_diff_5g7"]
+    assert 12.0 < low < 13.5 and 7.8 < high < 8.8
+    assert low > spiral.figures()["q_diff_5g7"] > high
+
+
+def test_netlist_without_sheet_resistance_fails(tmp_path):
+    result, table = run_coil_ac(tmp_path, None)
+    assert result.returncode != 0 or not table.exists()
 
 
 def test_cli_unwritable_output_fails_clearly(tmp_path):

@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------------------
 * inductor_ac.sp  two-port .ac of the tank coil
 * ---------------------------------------------------------------------------
-* The netlist is copied next to this deck before the run.  Each port is
-* driven in its own copy of the coil so one sweep gives all four Y terms.
-* ct is left open in both copies.
+* The netlist is copied next to this deck before the run, with sheet.spice,
+* which sets topmetal2_sheet.  Each port is driven in its own copy of the coil
+* so one sweep gives all four Y terms.  ct is left open in both copies.
 
+.include sheet.spice
 .include inductor.spice
 
 * port 1 driven
