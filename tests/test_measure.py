@@ -174,7 +174,7 @@ def test_missing_include_fails(tmp_path):
 # Command line
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", ["osc", "startup", "bands"])
+@pytest.mark.parametrize("bench", ["osc", "startup", "bands", "pd"])
 def test_command_fails_clearly_without_waveforms(tmp_path, bench):
     done = subprocess.run([sys.executable, "-m", "hoylc.measure", bench, "--dir", str(tmp_path)],
                           capture_output=True, text=True, cwd=Path(__file__).parents[1])
@@ -236,6 +236,74 @@ def test_stopped_tank_reads_as_settled_near_zero():
     growing = tone(time, 1e-4 * np.exp(time / 5e-9), 5.7e9)
     with pytest.raises(MeasureError, match="swing not settled"):
         measure.settled_swing(time, growing, time[-1])
+
+
+# ---------------------------------------------------------------------------
+# Osc
+# ---------------------------------------------------------------------------
+
+def write_osc(folder, name, stop, drift_hz=0.0, ripple=0.004, power=3.6e-3):
+    time = np.arange(stop - 25e-9, stop, STEP)
+    phase = 2 * np.pi * np.cumsum(5.7e9 + drift_hz * (time - time[0]) / 25e-9) * STEP
+    tank = 1.2 * np.sin(phase)
+    supply = 1.2 + 0 * time
+    vtune = 0.6 + ripple / 2 * np.sin(2 * phase)
+    write_table(folder / name, {"time": time, "xdut.tankp": tank / 2, "xdut.tankn": -tank / 2,
+                                "outp": 0.4 * tank, "outn": -0.4 * tank, "vdd": supply,
+                                "vdd#branch": -power / supply, "vtune": vtune})
+
+
+def test_osc_figures_and_vtune_ripple(tmp_path, monkeypatch):
+    monkeypatch.setattr(measure, "device_stress", lambda folder, tables, roots: (1.3, "none"))
+    write_osc(tmp_path, "osc.txt", 100e-9)
+    for end in measure.TUNE_ENDS:
+        write_osc(tmp_path, f"osc_tune_{end}.txt", 70e-9)
+    figures, _ = measure.osc(tmp_path, [], 18.0)
+    assert figures["swing_mvpp"] == pytest.approx(2400, rel=2e-3)
+    assert figures["out_ratio"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["vtune_ripple_mvpp"] == pytest.approx(4.0, rel=1e-2)
+    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert figures["freq_ghz"] == pytest.approx(5.7, abs=1e-3)
+
+
+def test_osc_stress_needs_settled_tune_ends(tmp_path, monkeypatch):
+    monkeypatch.setattr(measure, "device_stress", lambda folder, tables, roots: (1.3, "none"))
+    write_osc(tmp_path, "osc.txt", 100e-9)
+    write_osc(tmp_path, "osc_tune_lo.txt", 70e-9)
+    write_osc(tmp_path, "osc_tune_hi.txt", 70e-9, drift_hz=20e6)
+    with pytest.raises(MeasureError, match="frequency not settled"):
+        measure.osc(tmp_path, [], 18.0)
+
+
+# ---------------------------------------------------------------------------
+# Power-down
+# ---------------------------------------------------------------------------
+
+def write_pd(folder, amplitude, enable=0.0, current=180e-6):
+    time = np.arange(0, 40e-9, STEP)
+    tank = tone(time, amplitude, 5.7e9)
+    supply = 1.2 + 0 * time
+    write_table(folder / "pd.txt", {"time": time, "xdut.tankp": tank / 2, "xdut.tankn": -tank / 2,
+                                    "vdd": supply, "en": enable + 0 * time, "vdd#branch": -current + 0 * time})
+
+
+def test_pd_swing_and_current(tmp_path):
+    write_pd(tmp_path, 2e-6 * 1.0, current=180e-6)
+    figures, _ = measure.pd(tmp_path, [], 18.0)
+    assert figures["swing_mvpp"] == pytest.approx(4e-3, rel=1e-2)
+    assert figures["idd_ua"] == pytest.approx(180, rel=1e-9)
+
+
+def test_pd_with_enable_raised_fails(tmp_path):
+    write_pd(tmp_path, 1e-6, enable=1.2)
+    with pytest.raises(MeasureError, match="en rose"):
+        measure.pd(tmp_path, [], 18.0)
+
+
+def test_pd_oscillating_tank_is_reported(tmp_path):
+    write_pd(tmp_path, 0.5)
+    figures, _ = measure.pd(tmp_path, [], 18.0)
+    assert figures["swing_mvpp"] == pytest.approx(1000, rel=1e-2)
 
 
 # ---------------------------------------------------------------------------
