@@ -32,9 +32,10 @@ option noinit
 save vdd xdut.src vtail#branch vdp#branch vdn#branch
 
 * tank loss at band code 0
-* 2/Rp with Rp = 1.0 kohm differential, the least settled swing at slow read
-* by the bands bench of the first cut.
-set loss = 2.0e-3
+* 2/Rp with Rp = 0.72 kohm differential, from the least settled swing at slow
+* (766 mVpp, bands on the extracted blocks with the wcs coil) and the 0.84 mA
+* tail, through Vpp = (4/pi) I Rp.
+set loss = 2.8e-3
 set dv = 0.01
 
 * bias point

@@ -23,6 +23,7 @@ xdut  tankp tankn vtune vbv 0 varactor
 
 .control
 set noaskquit
+save v(vdd) i(vtp) v(xdut.gp) v(vbv)
 op
 let scratch = v(vdd)
 set vddv = $&scratch

@@ -157,6 +157,101 @@ the patch without its context, so the faults check reported an error instead of
 a catch (whole sign-off run before CI). The patch was made again from the
 current netlist, and the faults check then caught both planted faults.
 
+1.15 Band plan short at the passive crossings
+---------------------------------------------
+
+With the coil on its corner sheet resistance and the tuning filter in the
+varactor, code 0 at vtune = 0 ran at 5.521 GHz at slow_bcs, above the
+specification's 5.5 GHz, and code 7 at vtune = vdd reached 5.974 GHz at
+fast_wcs (bands, schematic). The bank was reworked against the 1% margin that
+both crossings must keep after extraction. The attempts and their figures are
+listed below (lowest frequency at slow_bcs, highest at fast_wcs, least overlap
+at slow).
+
+1. Units 1.32 times larger in area with their switches (steps of 23, 46 and
+   93 fF per side) and the fixed pair cut from 170 to 140 fF per side, then to
+   135 fF: 5.367 GHz, 6.083 GHz and 53.5 MHz with the core extracted and the
+   bank and varactor still schematic.
+2. The same with every drawn block extracted: 5.284 GHz, 5.819 GHz and
+   51.3 MHz. The highest frequency missed 5.9 GHz at fast_wcs and at slow
+   (5.867 GHz). The extracted bank holds 225 fF per side at code 7 against
+   188 fF on its schematic, because the interleaved source and drain strips of
+   each off switch couple spN to snN (9.5, 4.8 and 2.4 fF for units 2, 1 and
+   0), which the differential swing doubles, and the tank lines add 8 fF. Code
+   0 gains only 7 fF, so the step per bit falls from 23.5 to 20.0 fF.
+3. The fixed pair cut to 104 fF per side, which moves the highest frequency
+   at fast_wcs up by about 3.4% and the lowest at slow_bcs by about 2.3%. The
+   figures on the extracted blocks are in the README.
+
+1.16 Bands not settled at slow
+------------------------------
+
+With the coil at its wcs sheet resistance the tank Q at slow falls from 8.3 to
+7.0, and one bands point at slow drifted 1.02 MHz between its two windows
+18 ns apart, against the 1 MHz rule (bands, slow, schematic). Each bands point
+now runs for 80 ns instead of 70 ns.
+
+1.17 Device-internal vectors in the saved waveforms
+---------------------------------------------------
+
+``save allv`` kept every vector of the run in ngspice 45, 210 of the osc
+bench's 299 being internal nodes of the PSP devices (134 MB for one osc run).
+``save nointernals`` keeps node voltages and source currents only, 99 vectors
+in all. osc also keeps only the last 25 ns of each run, which hold its
+settling windows, and one startup run now writes 22 MB instead of 65 MB.
+
+1.18 Rule script refused as a command bench
+-------------------------------------------
+
+signoff voids the figures of a command bench that never reads
+``$SIGNOFF_NETLIST``, so the first rules bench gave no value on any drawn
+block. ``python3 -m hoylc.rules`` now takes ``--netlist`` and fails unless the
+top cell of the GDS carries a label for every port of the subcircuit of the
+same name in that netlist, so its figures belong to the circuit that is
+signed off.
+
+1.19 Planted fault on the schematic of a drawn block
+----------------------------------------------------
+
+Once vco_core is simulated from its extracted layout, the fault
+core_pair_miswired, a patch of its schematic, no longer reaches the whole
+oscillator's rows, and a whole sign-off run reported that no item of
+function_typical went from pass to fail under it. The same slip in the
+layout script (the stub of one gate run to the wrong strap) crosses other straps
+and shorts the tank ports to vss, and signoff then simulates nothing, which is
+no catch. The schematic slip is kept and is now caught by the LVS of the core's
+own configuration, beside the layout fault core_drain_strap_swapped.
+
+1.20 Core gain margin with the corner coil
+------------------------------------------
+
+With the wcs coil the least settled swing at slow is 766 mVpp (bands on the
+extracted blocks, whole sign-off run) with a 0.84 mA tail, so the differential
+tank resistance of code 0 is about 0.72 kohm and the loss 2/Rp about 2.8 mS.
+The pair's gm less gds is 4.8 mS at slow (core bench), 1.7 times the loss,
+against the plan's 3 and the first cut's 2.6 (note 1.12). The core's own row
+holds the ratio to at least 1.5 on the 2.8 mS loss, which asks for more gm
+(4.2 mS) than a ratio of 2 on the first cut's 2.0 mS loss would. Start-up stays far
+inside its limit (6.98 ns at most at slow over ten mismatch seeds, growth time
+constant 0.77 ns), so the tail and the pair were not enlarged.
+
+1.21 Wide-metal spacing not seen by the kit's deck
+--------------------------------------------------
+
+The kit's KLayout deck reports the wide-metal spacing rules (M1.e, M1.f, Mx.e,
+Mx.f, TM2.bR) only where a narrow line faces a wide one. Two wide Metal1 lines
+0.2 um apart, two 12 um Metal2 lines 0.3 um apart and two 6 um TopMetal2 lines
+4 um apart all passed the kit's run_drc.py and signoff's drc check. The
+project's own rule script measures every wide edge against all metal of its
+layer, so the rows wide_spacing of the three drawn blocks catch these cases.
+
+1.22 Varactor gate resistors under 30 kohm at bcs
+-------------------------------------------------
+
+The extracted gate bias resistors read 29.85 kohm at bcs and 27 C and
+29.64 kohm at -20 C, under the 30 kohm that the tuning path's noise budget
+allows. They were lengthened from 65 um to 66.5 um.
+
 2. Known model limits
 =====================
 
@@ -165,6 +260,7 @@ varactor, so the varactor's simulated Q (about 170) is too high. The varactor
 length was kept at 0.5 um rather than 1 um to hold its real Q near 20, at the
 cost of a smaller capacitance ratio.
 
-The coil model keeps the typical TopMetal2 sheet resistance at every corner,
-with only its temperature coefficient applied, so its Q does not follow the
-kit's resistance corners. This is listed as open.
+The coil model takes the TopMetal2 sheet resistance of each corner (0.011,
+0.015 and 0.007 ohm per square) with its temperature coefficient. Its
+substrate network keeps one value at every corner, because the kit gives no
+corner for the substrate resistivity.

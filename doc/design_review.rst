@@ -12,9 +12,11 @@ hoylc design review
 The plan was reviewed before any design work by reviewers who had no part in it
 and read only the specification and the plan. Each finding below is a failing
 case worked by hand through the plan, with no simulation. A second set of cases
-(R1 to R3) was found later by reading the plan and the specification. The table
-gives each case, its severity, the fix taken, and the test or run that covers it.
-Figures in the table come from schematic simulations of the runs named.
+(R1 to R3) was found later by reading the plan and the specification. The first
+cut was then reviewed by reading its netlists, benches and saved waveforms, with
+short simulations of the failing cases (F1 to F9, section 3). Each table gives
+the case, its severity, the fix taken, and the test or run that covers it.
+Figures in the first table come from schematic simulations of the runs named.
 
 hoylc has no clocked or other logic, so the logic rows of the sign-off and a
 planted logic fault do not apply.
@@ -142,3 +144,94 @@ The findings and their coverage are listed in the next table.
        lengthened to 100 ns and each bands point to 70 ns.
      - bands and osc fail themselves when a frequency is not settled, and a
        measure test feeds a drifting tone that must fail.
+
+3. Review of the first cut
+==========================
+
+The findings on the first cut and their coverage are listed in the next table.
+Figures marked extracted come from the drawn core, bank and varactor, extracted
+with capacitance only, and the rest of the oscillator on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Slow transistors with bcs passives put code 0 at vtune = 0 at
+       5.526 GHz, over the 5.5 GHz limit, and fast transistors at 1.32 V and
+       -20 C with wcs passives reached only 5.937 GHz at code 7.
+     - high
+     - The fifth corner slow_bcs holds every row there. The bank units were
+       made 1.32 times larger and the fixed pair cut from 170 to 104 fF per
+       side, the last step after extraction (design notes, 1.15).
+     - band_low and band_high at slow_bcs in CI, and the fast_wcs crossing in
+       ``make crossings`` (doc/crossings.rst), both on the extracted blocks.
+   * - F2
+     - The coil kept the typical TopMetal2 sheet resistance at every corner,
+       so its Q at wcs and 85 C read 8.3 instead of about 7.
+     - medium
+     - Every corner sets ``topmetal2_sheet``. ``python3 -m hoylc.spiral``
+       writes Rs as an expression of it and the model takes it as an input.
+     - Known-answer tests of the coil netlist against the model in ngspice at
+       0.007 and 0.015 ohm per square. Q_diff at 5.7 GHz is 12.7 and 8.4 at
+       27 C, 7.0 at wcs and 85 C (model).
+   * - F3
+     - The 1% model-frequency budget had no share for the coil's series loss.
+     - medium
+     - The model solves Im(Y) = 0 with the coil's own two-port Y.
+     - Not built yet. The model is a later stage and its rows stay pending.
+   * - F4
+     - A core-only Leeson estimate misses the tuning path's frequency noise.
+     - medium
+     - The model adds the varactor gate resistors and vbv times the tuning
+       slope.
+     - Not built yet. The model is a later stage and its rows stay pending.
+   * - F5
+     - The core bench read gm and vdss from device probes, which an extracted
+       netlist renumbers.
+     - medium
+     - The core bench steps the tank differentially through bench sources and
+       reads gm less gds and the tail's headroom from node voltages and source
+       currents.
+     - core bench on the extracted vco_core at five corners, with the row
+       core_gm of the core's own configuration.
+   * - F6
+     - vtune carried 134 mVpp at twice the oscillation frequency behind the
+       bench's 1 kohm feed.
+     - medium
+     - A 1 kohm rppd and a 1 pF cap_cmim at the varactor hold the varactors'
+       tuning node. The resistor is common to both sides, so its noise stays
+       12 dB under the two 30 kohm gate resistors.
+     - osc prints ``vtune_ripple_mvpp``, held to 10 mVpp by the project's row
+       vtune_ripple at every corner.
+   * - F7
+     - The vtune-end stress runs lasted 12 ns, while the varactor and buffer
+       gates settle with a time constant near 16 ns.
+     - medium
+     - The vtune-end runs last 70 ns and must pass the same swing and
+       frequency settling rules as the running point before their stress
+       counts.
+     - device_stress at every corner, and osc at typical transistors, 1.32 V
+       and -20 C in ``make crossings``.
+   * - F8
+     - With en held low nothing showed that the tank stays quiet. The README
+       called the followers PMOS.
+     - low
+     - The bench pd holds en low with the seed applied at code 7 and
+       vtune = vdd. The README describes the NMOS followers.
+     - The project's row powerdown_swing (at most 1 mVpp) at every corner,
+       and pd's ``idd_ua``.
+   * - F9
+     - ``wrdata ... all`` wrote every device-internal vector, 65 MB for one
+       startup run.
+     - low
+     - The decks save node voltages and source currents only, and osc keeps
+       the last 25 ns of each run. bank.sp and buffer.sp lost their own
+       stress code.
+     - One startup run writes 22 MB. The CI run's wall time is in the README.
+

@@ -65,11 +65,11 @@ XMT2N mid2 band2 vmid vss sg13_lv_nmos w=0.5u l=0.13u
 XMT2P mid2 on2   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------------------
-* Fixed band origin, 135 fF per side
+* Fixed band origin, 104 fF per side
 * ---------------------------------------------------------------------------
 * Two capacitors in opposite senses keep the plate parasitics alike on both
 * tank nodes.
-XCFA  tankp tankn cap_cmim w=4.7u l=4.7u           ; centres the bands on 5.7 GHz
-XCFB  tankn tankp cap_cmim w=4.7u l=4.7u
+XCFA  tankp tankn cap_cmim w=4.1u l=4.1u           ; centres the extracted bands between the crossings
+XCFB  tankn tankp cap_cmim w=4.1u l=4.1u
 
 .ends band_bank

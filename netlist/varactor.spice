@@ -12,8 +12,8 @@
 * ---------------------------------------------------------------------------
 XCCP  tankp gp cap_cmim w=15.8u l=15.8u            ; 5x the largest varactor C at every corner
 XCCN  tankn gn cap_cmim w=15.8u l=15.8u
-XRBP  gp vbv vss rppd w=0.5u l=65u b=0             ; 30 kohm at bcs, the least allowed
-XRBN  gn vbv vss rppd w=0.5u l=65u b=0
+XRBP  gp vbv vss rppd w=0.5u l=66.5u b=0           ; 30.5 kohm at bcs and 27 C, the least allowed is 30
+XRBN  gn vbv vss rppd w=0.5u l=66.5u b=0
 
 * ---------------------------------------------------------------------------
 * Tuning filter

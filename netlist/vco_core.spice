@@ -4,7 +4,7 @@
 .subckt vco_core vdd vss vbp en_n ct tankp tankn
 
 * cross-coupled pair
-XM1 tankp tankn vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; 4.8 mS less gds at slow, 2.4 times the loss of code 0
+XM1 tankp tankn vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; 4.8 mS less gds at slow, 1.7 times the loss of code 0
 XM2 tankn tankp vss vss sg13_lv_nmos w=40u l=0.13u ng=8   ; matches XM1
 
 * tail and power switch
