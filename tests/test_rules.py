@@ -18,13 +18,15 @@ ROOT = Path(__file__).resolve().parent.parent
 TOLERANCE_UM = 0.1
 
 
-def draw(path, shapes, name="top"):
-    """Write one flat cell of (layer, left, bottom, right, top) boxes in um."""
+def draw(path, shapes, name="top", labels=()):
+    """Write one flat cell of (layer, left, bottom, right, top) boxes in um, and Metal1 labels."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     for layer, *box in shapes:
         cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for number, text in enumerate(labels):
+        cell.shapes(layout.layer(8, 25)).insert(db.DText(text, db.DTrans(db.DVector(number, 20.1))))
     layout.write(str(path))
     return path
 
@@ -304,17 +306,9 @@ def test_several_top_cells_need_a_name(tmp_path, capsys):
 # Layout against netlist
 # ---------------------------------------------------------------------------
 
-def labelled(path, texts, name="top"):
+def labelled(path, texts):
     """SOUND with each text placed as a Metal1 label in the top cell."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for layer, *box in SOUND:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    for number, text in enumerate(texts):
-        cell.shapes(layout.layer(8, 25)).insert(db.DText(text, db.DTrans(db.DVector(number, 20.1))))
-    layout.write(str(path))
-    return path
+    return draw(path, SOUND, labels=texts)
 
 
 NETLIST = """* extracted
