@@ -216,8 +216,9 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - The vtune-end runs last 70 ns and must pass the same swing and
        frequency settling rules as the running point before their stress
        counts.
-     - device_stress at every corner, and osc at typical transistors, 1.32 V
-       and -20 C in ``make crossings``.
+     - device_stress at every corner (1.51 V at most, at fast, extracted),
+       and osc at typical transistors, 1.32 V and -20 C in ``make crossings``
+       (1.50 V, extracted).
    * - F8
      - With en held low nothing showed that the tank stays quiet. The README
        called the followers PMOS.

@@ -122,15 +122,19 @@ def record(folder, names, config=CONFIG):
            "Corner crossings",
            "================", "",
            "Each bench below was run once at every crossing with ``signoff sim signoff/crossings.toml``, "
-           "outside CI. The crossings are given in the next table.", ""]
+           "outside CI, on the netlists named in section 1.", "",
+           "1. Crossings", "============", "",
+           "The crossings are given in the next table.", ""]
     out += table(["Crossing", "Process", "vdd (V)", "Temperature (C)", "Passives"],
                  [[name, corners[name]["process"], corners[name]["vdd"], corners[name]["temp"],
                    corners[name].get("cap", "typical")] for name in names])
 
-    out += ["The netlists of each run are named in the next list.", ""]
+    out += ["Each run names the blocks that it simulated from their schematics in the next list. "
+            "Every other block was simulated from its extracted layout.", ""]
     out += [f"- {name}: {logs[name]['netlists']}." for name in names] + [""]
 
-    out += ["The rows that the benches report are judged against their limits in the next table.", ""]
+    out += ["2. Rows", "=======", "",
+            "The rows that the benches report are judged against their limits in the next table.", ""]
     verdicts = {}
     for name in names:
         for row in logs[name]["rows"]:
@@ -141,13 +145,14 @@ def record(folder, names, config=CONFIG):
                      for name in names)]
                   for (row, limit, unit), cells in verdicts.items()])
 
-    out += ["The main figures of each bench are given in the next table.", ""]
+    out += ["3. Figures", "==========", "",
+            "The main figures of each bench are given in the next table.", ""]
     out += table(["Figure", *names],
                  [[f"{bench}.{figure}", *(number(logs[name]["figures"].get((bench, figure))) for name in names)]
                   for bench, figures in KEY_FIGURES.items() for figure in figures])
 
     failures = [(name, bench, reason) for name in names for bench, reason in logs[name]["failures"]]
-    out += ["Failures", "========", ""]
+    out += ["4. Failures", "===========", ""]
     if failures:
         out += ["The runs that failed are listed below, with the reason that the run gave.", ""]
         out += [f"- {bench} at {name}: {reason}" for name, bench, reason in failures]

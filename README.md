@@ -65,7 +65,17 @@ Each drawn block is signed off in its own configuration of kind analog, with zer
 
 The layouts are drawn in `doc/layout_vco_core.png`, `doc/layout_band_bank.png` and `doc/layout_varactor.png` (`python3 -m hoylc.layout_plot`).
 
-The corner crossings that the locked corners leave out were run once outside CI with `make crossings`, every block bench and the whole oscillator's osc, pd, startup and bands on the extracted blocks. The record, failures included, is `doc/crossings.rst`.
+The corner crossings that the locked corners leave out were run once outside CI with `make crossings`, every block bench and the whole oscillator's osc, pd, startup and bands, with the drawn blocks extracted. Every row holds at every crossing except buffer_drive, which is open at every corner. The main figures are given in the next table, and the whole record is `doc/crossings.rst`.
+
+| Crossing | Conditions | Lowest, highest frequency (GHz) | Least overlap (MHz) | t90 (ns) | Least swing at code 4 and over the bands (mVpp) | Largest stress, settled and through enable (V) |
+|---|---|---|---|---|---|---|
+| ss_cold_typ | ss, 1.08 V, -20 C, typical passives | 5.258, 6.158 | 72.2 | 3.23 | 1707, 1523 | 1.38, 1.32 |
+| ff_hot_low | ff, 1.08 V, 85 C, typical passives | 5.217, 6.140 | 76.9 | 4.60 | 1211, 1037 | 1.15, 1.15 |
+| tt_high_cold | tt, 1.32 V, -20 C, typical passives | 5.232, 6.124 | 77.2 | 2.95 | 1725, 1584 | 1.50, 1.42 |
+| slow_bcs | ss, 1.08 V, 85 C, bcs passives | 5.416, 6.280 | 82.8 | 3.78 | 1576, 1401 | 1.33, 1.29 |
+| fast_wcs | ff, 1.32 V, -20 C, wcs passives | 5.079, 6.026 | 69.0 | 3.16 | 1483, 1322 | 1.39, 1.35 |
+
+Both passive crossings keep more than 1% of margin on the extracted blocks: 5.416 GHz against 5.5 GHz at slow_bcs (1.5%) and 6.026 GHz against 5.9 GHz at fast_wcs (2.1%).
 
 The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C on the typical sheet resistance (7.0 at wcs and 85 C, 15.0 at bcs and -20 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests at three sheet resistances). Its curves are in `doc/inductor_lq.png`.
 
