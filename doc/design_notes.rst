@@ -252,6 +252,13 @@ The extracted gate bias resistors read 29.85 kohm at bcs and 27 C and
 29.64 kohm at -20 C, under the 30 kohm that the tuning path's noise budget
 allows. They were lengthened from 65 um to 66.5 um.
 
+1.23 Tune sweep over its time limit
+-----------------------------------
+
+On the extracted blocks the typical tune sweep (39 runs of 100 ns) had not
+finished after the bench's 40 minutes, while the slow sweep (33 runs) had.
+The tune bench, which runs outside CI only, now has 60 minutes.
+
 2. Known model limits
 =====================
 
@@ -264,3 +271,9 @@ The coil model takes the TopMetal2 sheet resistance of each corner (0.011,
 0.015 and 0.007 ohm per square) with its temperature coefficient. Its
 substrate network keeps one value at every corner, because the kit gives no
 corner for the substrate resistivity.
+
+Where the source and drain of a device are one net, as in the varactors,
+Magic's extraction puts the whole junction area on one finger and writes
+``as=0`` on the others, for which the kit's model then computes its own areas.
+That junction is counted about twice on the extracted varactor. It sits on the
+filtered tuning node behind the 1 pF capacitor, so the tank does not see it.
