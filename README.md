@@ -77,6 +77,15 @@ The corner crossings that the locked corners leave out were run once outside CI 
 
 Both passive crossings keep more than 1% of margin on the extracted blocks: 5.416 GHz against 5.5 GHz at slow_bcs (1.5%) and 6.026 GHz against 5.9 GHz at fast_wcs (2.1%).
 
+Start-up over mismatch was run once outside CI with `make mismatch`, 40 fixed seeds at each corner of the row startup_mismatch, with the drawn blocks extracted (CI runs the first 10 seeds). The spread of t90 is given in the next table.
+
+| Corner | Least (ns) | Mean (ns) | Greatest (ns) | Standard deviation (ns) |
+|---|---|---|---|---|
+| typical | 3.33 | 3.50 | 3.63 | 0.070 |
+| slow | 6.50 | 6.71 | 6.98 | 0.114 |
+| slow_cold | 3.63 | 3.74 | 3.82 | 0.052 |
+| fast | 2.50 | 2.57 | 2.68 | 0.040 |
+
 The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C on the typical sheet resistance (7.0 at wcs and 85 C, 15.0 at bcs and -20 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests at three sheet resistances). Its curves are in `doc/inductor_lq.png`.
 
 Open items, each with its reason, are listed in `signoff/pending`: the oscillator model and its two rows, the buffer's 0.8 output ratio, the fault that must move a figure of the model, and the datasheet.
