@@ -23,11 +23,11 @@ wrdata osc.txt all
 * vtune ends, for device stress only, each run to a settled state
 alterparam tune = 0
 reset
-tran 4p 70n 45n 4p
+tran 4p 90n 65n 4p
 wrdata osc_tune_lo.txt all
 alterparam tune = 1
 reset
-tran 4p 70n 45n 4p
+tran 4p 90n 65n 4p
 wrdata osc_tune_hi.txt all
 .endc
 

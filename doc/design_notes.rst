@@ -259,6 +259,19 @@ On the extracted blocks the typical tune sweep (39 runs of 100 ns) had not
 finished after the bench's 40 minutes, while the slow sweep (33 runs) had.
 The tune bench, which runs outside CI only, now has 60 minutes.
 
+1.24 Frequency drift at the clean-clone CI run
+----------------------------------------------
+
+The first CI run on the finished blocks failed osc at slow_cold: the vtune = vdd
+run, which must settle before its stress counts, drifted 1.01 MHz between its
+windows at 70 ns, after the gate resistors of note 1.22 had lengthened the
+varactor bias time constant by 2%. The same run read 0.61 MHz at 90 ns, so the
+decay has a slower part than the 16 to 18 ns time constant. The bands points,
+at 80 ns, drifted up to 0.84 MHz at slow (CI run's waveforms). The vtune-end
+runs of osc and every bands point now run for 90 ns. The same CI run also
+stopped two bands runs at the bench's 20 minute limit with every core busy,
+so bands now has 45 minutes and osc 20.
+
 2. Known model limits
 =====================
 

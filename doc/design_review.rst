@@ -141,7 +141,7 @@ The findings and their coverage are listed in the next table.
      - medium
      - A frequency is settled only when two windows 18 ns apart (more than
        the 12 to 18 ns bias time constant) agree within 1 MHz. The osc run was
-       lengthened to 100 ns and each bands point to 70 ns.
+       lengthened to 100 ns and each bands point to 70 ns (90 ns since the blocks were drawn, design notes 1.24).
      - bands and osc fail themselves when a frequency is not settled, and a
        measure test feeds a drifting tone that must fail.
 
@@ -213,7 +213,7 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - The vtune-end stress runs lasted 12 ns, while the varactor and buffer
        gates settle with a time constant near 16 ns.
      - medium
-     - The vtune-end runs last 70 ns and must pass the same swing and
+     - The vtune-end runs last 90 ns and must pass the same swing and
        frequency settling rules as the running point before their stress
        counts.
      - device_stress at every corner (1.51 V at most, at fast, extracted),
