@@ -18,6 +18,8 @@ let supply_now = v(vdd)
 set supply = $&supply_now
 
 * 0.1 V steps up to the supply
+* Each run's plot is destroyed once written, because 39 plots held in memory
+* slow the later runs down.
 foreach code 0 4 7
   alterparam code = $code
   foreach volts 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
@@ -27,6 +29,7 @@ foreach code 0 4 7
       reset
       tran 4p 100n 0 4p
       wrdata tune_c{$code}_{$volts}.txt xdut.tankp xdut.tankn vtune vdd
+      destroy all
     end
   end
 end

@@ -106,7 +106,8 @@ The findings and their coverage are listed in the next table.
      - medium
      - Seeded, shorter windows, faults only on short rows.
      - CI wall time is printed by ``.ci/run`` and kept in the README (350 s
-       on 8 cores for the run on a clean clone).
+       on 8 cores for the first cut, 2359 s with the drawn blocks extracted,
+       each on a clean clone).
    * - D10
      - The core needs about 0.15 pF per side, and the least overlap lies
        between codes 0, 1 and 2 at wcs.

@@ -17,7 +17,7 @@ hoylc is a 5.7 GHz LC voltage-controlled oscillator for the 5 GHz WLAN uplink sy
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hoylc.toml`, the run that CI repeats. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs). The coil's TopMetal2 sheet resistance follows the passives (0.011, 0.015 and 0.007 ohm per square).
+Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the `.ci/run` of commit ead8810 on a clean clone, the run that CI repeats. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs). The coil's TopMetal2 sheet resistance follows the passives (0.011, 0.015 and 0.007 ohm per square).
 
 | Row | Limit | Figure (worst corner) | Bench | Netlist | Status |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below comes from one whole `signoff run signoff/hoylc.toml`, the ru
 | function, the same at every corner | at least 400 mVpp | 1027 mVpp (slow) | osc | extracted | met |
 | startup, t90 after enable at code 0 | at most 40 ns | 6.78 ns (slow) | startup | extracted | met |
 | startup_mismatch, 10 seeds a corner | at most 40 ns | 6.98 ns (slow) | startup | extracted | met |
-| band_overlap, least adjacent overlap | at least 20 MHz | 55.8 MHz (slow) | bands | extracted | met |
+| band_overlap, least adjacent overlap | at least 20 MHz | 55.7 MHz (slow) | bands | extracted | met |
 | band_low, lowest frequency | at most 5.5 GHz | 5.416 GHz (slow_bcs) | bands | extracted | met |
 | band_high, highest frequency | at least 5.9 GHz | 6.084 GHz (slow_cold) | bands | extracted | met |
 | swing, least over codes and vtune ends | at least 400 mVpp | 766 mVpp (slow) | bands | extracted | met |
@@ -38,7 +38,7 @@ Every figure below comes from one whole `signoff run signoff/hoylc.toml`, the ru
 | device_stress (project), any two MOS terminals, settled runs | at most 1.6 V | 1.51 V (fast) | osc | extracted | met |
 | enable_stress (project), the same through enable | at most 1.6 V | 1.46 V (fast) | startup | extracted | met |
 | vtune_ripple (project), vtune pin behind 1 kohm | at most 10 mVpp | 7.8 mVpp (fast) | osc | extracted | met |
-| powerdown_swing (project), en held low, code 7 | at most 1 mVpp | 1.4e-5 mVpp (fast) | pd | extracted | met |
+| powerdown_swing (project), en held low, code 7 | at most 1 mVpp | 1.5e-5 mVpp (fast) | pd | extracted | met |
 
 The figures at each corner are given in the next table, from the same run.
 
@@ -51,11 +51,11 @@ The figures at each corner are given in the next table, from the same run.
 | osc vtune ripple (mVpp) | 4.3 | 2.1 | 3.9 | 7.8 | 4.9 |
 | startup t90 (ns) | 3.53 | 6.78 | 3.72 | 2.59 | 3.78 |
 | bands lowest and highest frequency (GHz) | 5.242, 6.158 | 5.089, 6.093 | 5.116, 6.084 | 5.322, 6.130 | 5.416, 6.281 |
-| bands least overlap (MHz) | 76.1 | 55.8 | 59.6 | 93.3 | 82.9 |
-| bands least swing (mVpp) | 1339 | 766 | 1256 | 1742 | 1401 |
+| bands least overlap (MHz) | 76.0 | 55.7 | 59.6 | 93.2 | 82.8 |
+| bands least swing (mVpp) | 1340 | 766 | 1257 | 1740 | 1401 |
 | pd supply current with en low (uA) | 180 | 161 | 150 | 206 | 166 |
 
-Each drawn block is signed off in its own configuration of kind analog, with zero errors in the kit's KLayout DRC deck, an LVS match in netgen and one row on the block alone, at the same five corners. The project's own script (`python3 -m hoylc.rules`) measures rule LU.b and the wide-metal spacing on each GDS, because the kit's deck does not see two wide lines too close together (design notes, 1.21). The results are given in the next table, from `signoff run` of each configuration.
+Each drawn block is signed off in its own configuration of kind analog, with zero errors in the kit's KLayout DRC deck, an LVS match in netgen and one row on the block alone, at the same five corners. The project's own script (`python3 -m hoylc.rules`) measures rule LU.b and the wide-metal spacing on each GDS, because the kit's deck does not see two wide lines too close together (design notes, 1.21). The results are given in the next table, from `signoff run` of each configuration in the same CI run.
 
 | Block | Size (um) | Wiring C (fF) | Own row, worst corner | LU.b tie distance (um) | Wide-metal spacing violations |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The corner crossings that the locked corners leave out were run once outside CI 
 | slow_bcs | ss, 1.08 V, 85 C, bcs passives | 5.416, 6.280 | 82.8 | 3.78 | 1576, 1401 | 1.33, 1.29 |
 | fast_wcs | ff, 1.32 V, -20 C, wcs passives | 5.079, 6.026 | 69.0 | 3.16 | 1483, 1322 | 1.39, 1.35 |
 
-Both passive crossings keep more than 1% of margin on the extracted blocks: 5.416 GHz against 5.5 GHz at slow_bcs (1.5%) and 6.026 GHz against 5.9 GHz at fast_wcs (2.1%).
+The crossings were run on commit cdb5050 and the mismatch run below on commit 43d5d71, with the same circuits as the CI run but osc's vtune-end runs at 70 ns and each bands point at 80 ns, before both were lengthened to 90 ns (design notes, 1.24). Both passive crossings keep more than 1% of margin on the extracted blocks: 5.416 GHz against 5.5 GHz at slow_bcs (1.5%) and 6.026 GHz against 5.9 GHz at fast_wcs (2.1%).
 
 Start-up over mismatch was run once outside CI with `make mismatch`, 40 fixed seeds at each corner of the row startup_mismatch, with the drawn blocks extracted (CI runs the first 10 seeds). The spread of t90 is given in the next table.
 
@@ -87,6 +87,8 @@ Start-up over mismatch was run once outside CI with `make mismatch`, 40 fixed se
 | fast | 2.50 | 2.57 | 2.68 | 0.040 |
 
 The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C on the typical sheet resistance (7.0 at wcs and 85 C, 15.0 at bcs and -20 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests at three sheet resistances). Its curves are in `doc/inductor_lq.png`.
+
+The whole of `.ci/run` on a clean clone of commit ead8810 took 2359 s of wall time on 8 cores, with one other simulation running beside it. Most of it is the main configuration's spec check (1973 s), whose longest runs are the five bands benches of about 25 minutes each on the extracted blocks. `.ci/run` prints its own wall time at its end.
 
 Open items, each with its reason, are listed in `signoff/pending`: the oscillator model and its two rows, the buffer's 0.8 output ratio, the fault that must move a figure of the model, and the datasheet.
 
