@@ -64,7 +64,9 @@ The findings and their coverage are listed in the next table.
        vdd/2 + Vth through rppd.
      - ``make tune`` sweeps vtune in 0.1 V steps at codes 0, 4 and 7. Inside
        0.2 V to vdd - 0.2 V the span was 172, 202 and 229 MHz at typical and
-       152, 179 and 203 MHz at slow (schematic, ``doc/tune.png``).
+       152, 179 and 203 MHz at slow on the first cut (schematic), and 155,
+       185 and 213 MHz at typical and 140, 172 and 200 MHz at slow with the
+       drawn blocks extracted (``doc/tune.png``).
    * - D4
      - The coil's own capacitance was counted twice, which moves the bands up
        by about 4%.

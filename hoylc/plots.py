@@ -73,7 +73,7 @@ def tune(out, folders):
     axis.set_ylabel("frequency (GHz)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("Frequency against vtune (tune bench, schematic)", fontsize=9)
+    axis.set_title("Frequency against vtune (tune bench, drawn blocks extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
