@@ -86,7 +86,7 @@ Start-up over mismatch was run once outside CI with `make mismatch`, 40 fixed se
 | slow_cold | 3.63 | 3.74 | 3.82 | 0.052 |
 | fast | 2.50 | 2.57 | 2.68 | 0.040 |
 
-The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C on the typical sheet resistance (7.0 at wcs and 85 C, 15.0 at bcs and -20 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests at three sheet resistances). Its curves are in `doc/inductor_lq.png`. The frequency against vtune at band codes 0, 4 and 7, from `make tune` at typical and slow with the drawn blocks extracted (commit 5bcdf76 for slow and the final tune bench for typical, same circuits), is in `doc/tune.png`. Inside 0.2 V to vdd - 0.2 V the fine tuning spans 155, 185 and 213 MHz at typical and 140, 172 and 200 MHz at slow, for codes 0, 4 and 7.
+The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C on the typical sheet resistance (7.0 at wcs and 85 C, 15.0 at bcs and -20 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests at three sheet resistances). Its curves are in `doc/inductor_lq.png`. The frequency against vtune at band codes 0, 4 and 7, from `make tune` at typical and slow with the drawn blocks extracted (commit 9cbe29d for slow and the final tune bench for typical, same circuits), is in `doc/tune.png`. Inside 0.2 V to vdd - 0.2 V the fine tuning spans 155, 185 and 213 MHz at typical and 140, 172 and 200 MHz at slow, for codes 0, 4 and 7.
 
 The whole of `.ci/run` on a clean clone of commit ead8810 took 2359 s of wall time on 8 cores, with one other simulation running beside it. Most of it is the main configuration's spec check (1973 s), whose longest runs are the five bands benches of about 25 minutes each on the extracted blocks. `.ci/run` prints its own wall time at its end.
 
