@@ -40,6 +40,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from hoylc import stress
+
 
 # ---------------------------------------------------------------------------
 # Kit layers and rules
@@ -307,21 +309,14 @@ def spacing_violations(layout, cell):
 # ---------------------------------------------------------------------------
 
 def subcircuit_ports(path, name):
-    """Port names of .subckt name in a SPICE netlist, continuation lines joined."""
+    """Port names of .subckt name in a SPICE netlist, read as the stress measure reads it."""
     path = Path(path)
     if not path.is_file():
         raise RulesError(f"no such netlist: {path}")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [word.lower() for word in words[2:] if "=" not in word]
-    raise RulesError(f"{path} has no subcircuit {name}")
+    _, subcircuits = stress.parse(stress.logical_lines(path.read_text(errors="replace")))
+    if name.lower() not in subcircuits:
+        raise RulesError(f"{path} has no subcircuit {name}")
+    return subcircuits[name.lower()].ports
 
 
 def top_labels(layout, cell):

@@ -37,7 +37,8 @@ class Device:
 # Netlist text
 # ---------------------------------------------------------------------------
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines of SPICE text without comments, continuation lines joined."""
     lines = []
     for raw in text.split("\n"):
         line = re.split(r"\s;|\s\$ ", raw, maxsplit=1)[0].rstrip()
@@ -57,7 +58,7 @@ def read_deck(path, roots):
         raise MeasureError(f"{path}: no such netlist")
     lines = []
     in_control = False
-    for line in _logical_lines(path.read_text(errors="replace")):
+    for line in logical_lines(path.read_text(errors="replace")):
         word = line.split()[0].lower()
         if word == ".control":
             in_control = True
