@@ -34,7 +34,10 @@ KEY_FIGURES = {
 }
 
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<pairs>\w+=\S+(, \w+=\S+)*)$")
-FAILURE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<reason>.*(exited|failed|error|Error).*)$")
+# Anything else a bench reports for its corner is why it gave no figures, such
+# as a post step that exited or a run that passed its time limit.
+FAILURE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<reason>.+)$")
+UNMEASURED = re.compile(r"^row (?P<row>\w+), not measured: (?P<reason>.+)$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed) on the (?P<netlist>\w+): (?P<value>\S+) "
                  r"(?P<unit>.*?)\s*\((?P<limit>at (least|most) [^)]+)\) at (?P<corner>\w+)$")
 CLOSING = re.compile(r"^Not a sign-off\. (?P<netlists>.*); runs in \S+$")
@@ -60,6 +63,8 @@ def read_log(path):
             continue
         if match := ROW.match(line):
             rows.append(match.groupdict())
+        elif match := UNMEASURED.match(line):
+            failures.append((f"row {match['row']}", f"not measured: {match['reason']}"))
         elif match := CLOSING.match(line):
             netlists = match["netlists"]
         elif match := FIGURES.match(line):

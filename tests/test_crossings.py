@@ -41,6 +41,20 @@ def test_figure_not_run_reads_none():
     assert "No bench failed to run." in text
 
 
+def test_time_out_and_unmeasured_row_are_recorded_as_failures(tmp_path):
+    text = (CASES / "cold.log").read_text().replace(
+        "row function,",
+        "bands cold: ngspice had not finished after 20 minutes (patience = 3 triples every time-out); "
+        "see build/x/run.log\n"
+        "row band_low, not measured: 1 of 1 runs gave no value: at cold, ngspice had not finished\n"
+        "row function,")
+    (tmp_path / "cold.log").write_text(text)
+    log = crossings.read_log(tmp_path / "cold.log")
+    assert [bench for bench, _ in log["failures"]] == ["bands", "row band_low"]
+    assert log["failures"][0][1].startswith("ngspice had not finished after 20 minutes")
+    assert "band_low" not in [row["row"] for row in log["rows"]]
+
+
 def test_missing_log_fails():
     with pytest.raises(RecordError, match="no such log"):
         crossings.record(CASES, ["hot", "absent"], CORNERS)
