@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/
 DRAWN   := vco_core band_bank varactor
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install inductor layout run test pytest signoff seed tune crossings mismatch clean
+.PHONY: all install inductor layout run test pytest signoff seed tune model-codes crossings mismatch clean
 
 all: inductor
 
@@ -55,8 +55,24 @@ signoff: inductor layout
 seed: inductor
 	signoff sim signoff/hoylc.toml startup --corner slow --samples 0 --at kick=0.15,0.3,0.6
 
-tune: inductor
-	for corner in typical slow; do signoff sim signoff/hoylc.toml tune --corner $$corner --samples 0 || exit 1; done
+# Frequency against vtune at every code, typical and slow side by side, once outside CI
+tune: inductor layout
+	@mkdir -p build/tune
+	for corner in typical slow; do \
+	  signoff sim signoff/hoylc.toml tune --corner $$corner --samples 0 -j 1 \
+	    --out build/tune/$$corner > build/tune/$$corner.log 2>&1 & \
+	done; wait
+	cat build/tune/typical.log build/tune/slow.log
+	$(PYTHON) -m hoylc.plots tune doc/tune.png build/tune/typical/spec/tune/typical build/tune/slow/spec/tune/slow
+
+# The model against the transistors at band codes 0 and 7, once outside CI
+model-codes: inductor layout
+	@mkdir -p build/model-codes
+	for corner in typical slow; do for code in 0 7; do \
+	  signoff sim signoff/hoylc.toml model --corner $$corner --samples 0 -j 1 --at code=$$code \
+	    --out build/model-codes/$$corner-$$code > build/model-codes/$$corner-$$code.log 2>&1 & \
+	done; done; wait
+	cat build/model-codes/*.log
 
 # Corner crossings, once outside CI, recorded in doc/crossings.rst
 # Each crossing runs in its own folder on one core; the record keeps failures too.

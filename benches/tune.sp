@@ -1,4 +1,4 @@
-* tune.sp  hoylc frequency against vtune at band codes 0, 4 and 7
+* tune.sp  hoylc frequency against vtune at every band code
 * ---------------------------------------------------------------------------
 
 .param code=0 tune=0 enable0=1 enable1=1 kick=0.3
@@ -17,12 +17,12 @@ op
 let supply_now = v(vdd)
 set supply = $&supply_now
 
-* 0.1 V steps up to the supply
-* Each run's plot is destroyed once written, because 39 plots held in memory
-* slow the later runs down.
-foreach code 0 4 7
+* 0.2 V steps up to the supply
+* Each run's plot is destroyed once written, because some 50 plots held in
+* memory slow the later runs down.
+foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
-  foreach volts 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
+  foreach volts 0.0 0.2 0.4 0.6 0.8 1.0 1.2
     if $volts < $supply + 0.001
       let fraction = $volts / $supply
       alterparam tune = $&fraction

@@ -272,6 +272,40 @@ runs of osc and every bands point now run for 90 ns. The same CI run also
 stopped two bands runs at the bench's 20 minute limit with every core busy,
 so bands now has 45 minutes and osc 20.
 
+1.25 Coil temperature coefficient
+---------------------------------
+
+The coil netlist and the spiral model applied TopMetal2's whole temperature
+coefficient (3800 ppm/K) to the skin-effect Rs. With a skin depth of 1.2 um in
+a 3 um trace, Rs grows only as rho to the power 0.61, so the coil lost too
+much Q when hot: Q_diff read 6.96 at slow (wcs sheet, 85 C) instead of 7.40.
+The netlist and the model now apply tc1 times d ln Rs / d ln rho, written as
+an expression of topmetal2_sheet, and known-answer tests hold the netlist to
+the model at 85 C and -20 C. Every figure at slow and slow_bcs moved with it.
+
+1.26 Core driven alone in the model
+-----------------------------------
+
+The first model drove each block in a deck of its own. The core alone, with
+no other load on the tank's common mode, read 3.6 fF less differential
+capacitance than inside the loaded tank, because the common-mode swing at
+twice the oscillation frequency then differs. The model ran at 5.662 GHz at
+slow against 5.600 GHz for the transistors (osc, CI run), 1.1% high, outside
+the row. The model now drives the whole tank without its coil in one
+transient and reads each block's current in a 0 V source of its own. The
+error at slow fell to 0.20% against the model's own reference transient
+(scratch run on the slow corner's extracted netlists, with the coil of note
+1.25).
+
+1.27 Step limit with a zero-width pulse
+---------------------------------------
+
+The reference transient holds its window to 1 ps steps with a pulse source,
+whose corners are breakpoints. With zero pulse width ngspice set no
+breakpoint after the first edge, and the window ran at the coarse 4 ps step
+while looking fine. The pulse now has equal rise, width and fall, and a test
+of a small RC deck checks the largest step inside and before the window.
+
 2. Known model limits
 =====================
 

@@ -35,7 +35,7 @@ SEED_WINDOW_NS = 0.2                # a little over one cycle
 GROWTH_LEVELS = (0.05, 0.3)         # envelope levels of the growth time constant
 
 BAND_CODES = range(8)
-TUNE_CODES = (0, 4, 7)
+TUNE_CODES = range(8)
 TUNE_MARGIN_V = 0.2                 # charge pump headroom at each rail
 TUNE_ENDS = ("lo", "hi")
 
@@ -211,7 +211,7 @@ def bands(folder, roots, spacing_ns):
 
 
 def tune(folder, roots, spacing_ns):
-    """Frequency at each vtune step of codes 0, 4 and 7, and the span inside 0.2 V of the rails."""
+    """Frequency at each vtune step of every code, and the span inside 0.2 V of the rails."""
     figures = {}
     for code in TUNE_CODES:
         points = []

@@ -174,6 +174,24 @@ def series_resistance_expression(stack, length, width, frequency, sheet="topmeta
             f"/({depth}*(1-exp(-{stack.thickness:.8g}/{depth})))")
 
 
+def skin_sensitivity(stack, frequency):
+    """d ln Rs / d ln rho of the skin-effect resistance.
+
+    With x = t / delta and delta growing as sqrt(rho), Rs goes as
+    sqrt(rho) / (1 - exp(-x)), which gives 1/2 + (x/2) exp(-x) / (1 - exp(-x)):
+    1/2 for a thick trace, 1 for a thin one.
+    """
+    x = stack.thickness / skin_depth(stack, frequency)
+    return 0.5 + x / 2 * math.exp(-x) / (1 - math.exp(-x))
+
+
+def temperature_coefficient_expression(stack, frequency, sheet="topmetal2_sheet"):
+    """tc1 of the skin-effect Rs as an ngspice expression of the sheet resistance."""
+    depth = f"sqrt({2 * stack.thickness / (2 * math.pi * frequency * MU0):.8g}*{sheet})"
+    x = f"({stack.thickness:.8g}/{depth})"
+    return f"{stack.tc1:.8g}*(0.5+{x}/2*exp(-{x})/(1-exp(-{x})))"
+
+
 def coil_capacitance(stack, geometry):
     """Cs across the whole coil, tankp to tankn.
 
@@ -217,7 +235,7 @@ def elements(geometry, stack=Stack(), frequency=DESIGN_FREQUENCY):
         silicon_r_tap=1.0 / (area * stack.substrate_conductance),
         silicon_c_tap=area * stack.substrate_capacitance,
         coupling=k,
-        tc1=stack.tc1,
+        tc1=stack.tc1 * skin_sensitivity(stack, frequency),
     )
 
 
@@ -340,15 +358,16 @@ def netlist(geometry=None, stack=Stack()):
     geometry = geometry or DESIGN
     values = elements(geometry, stack)
     expression = series_resistance_expression(stack, geometry.length / 2, geometry.width, DESIGN_FREQUENCY)
+    coefficient = temperature_coefficient_expression(stack, DESIGN_FREQUENCY)
     rule = "* " + "-" * 75
 
     def line(name, first, second, value, reason):
-        return f"{name:<8}{first:<8}{second:<8}{value:<26}; {reason}"
+        return f"{name:<8}{first:<8}{second:<8}{value:<30}; {reason}"
 
     def number(value):
         return f"{value:.6g}"
 
-    resistance = "tm2_trace r={rs_half}"
+    resistance = "r={rs_half} tc1={tc1_half}"
     return "\n".join([
         rule,
         "* inductor.spice  centre-tapped TopMetal2 spiral model",
@@ -366,8 +385,9 @@ def netlist(geometry=None, stack=Stack()):
         "* skin-effect Rs of one half",
         f".param rs_half = {{{expression}}}",
         "",
-        "* TopMetal2 temperature coefficient",
-        f".model tm2_trace r tc1={number(values.tc1)} tnom={TNOM:g}",
+        "* Only part of the metal's temperature coefficient reaches a",
+        "* skin-limited Rs, because the skin depth grows with resistivity.",
+        f".param tc1_half = {{{coefficient}}}",
         "",
         "* coupled halves",
         line("Rp", "tankp", "np", resistance, "skin-effect Rs of one half"),

@@ -109,13 +109,15 @@ def test_netlist_regenerates_through_cli(tmp_path):
     assert out.read_text() == NETLIST.read_text()
 
 
-def run_coil_ac(folder, sheet=None):
+def run_coil_ac(folder, sheet=None, temperature=None):
     """Two-port Y of the committed coil netlist from ngspice, at one sheet resistance."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     shutil.copy(DECK, folder / DECK.name)
     shutil.copy(NETLIST, folder / NETLIST.name)
-    (folder / "sheet.spice").write_text("" if sheet is None else f".param topmetal2_sheet = {sheet}\n")
+    lines = [] if sheet is None else [f".param topmetal2_sheet = {sheet}"]
+    lines += [] if temperature is None else [f".temp {temperature}"]
+    (folder / "sheet.spice").write_text("".join(line + "\n" for line in lines))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run([ngspice, "-b", DECK.name], cwd=folder,
                             capture_output=True, text=True, timeout=60)
@@ -150,6 +152,25 @@ def test_ngspice_follows_sheet_resistance(tmp_path, sheet):
     model = spiral.figures(stack=spiral.Stack(sheet_resistance=sheet))
     assert extract.at(frequency, quality, 5.7e9) == pytest.approx(model["q_diff_5g7"], rel=1e-3)
     assert extract.at(frequency, inductance, 1e9) == pytest.approx(model["l0_diff_nh"] * 1e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("sheet, temperature", [(0.015, 85), (0.015, -20), (0.007, 85)])
+def test_ngspice_follows_temperature(tmp_path, sheet, temperature):
+    """The corners' temperatures, netlist against model."""
+    result, table = run_coil_ac(tmp_path, sheet, temperature)
+    assert result.returncode == 0, result.stdout + result.stderr
+    frequency, y = extract.read_wrdata(table)
+    _, quality = extract.differential(frequency, y)
+    model = spiral.figures(stack=spiral.Stack(sheet_resistance=sheet), temperature=temperature)
+    assert extract.at(frequency, quality, 5.7e9) == pytest.approx(model["q_diff_5g7"], rel=1e-3)
+
+
+def test_skin_limited_resistance_takes_part_of_the_temperature_coefficient():
+    # x = t / delta = 2.5 at 0.011 ohm/sq and 5.7 GHz: 1/2 + 1.25 exp(-2.5) / (1 - exp(-2.5)) = 0.6135
+    stack = spiral.Stack()
+    assert stack.thickness / spiral.skin_depth(stack, 5.7e9) == pytest.approx(2.5, abs=0.05)
+    assert spiral.skin_sensitivity(stack, 5.7e9) == pytest.approx(0.6135, abs=0.005)
+    assert spiral.skin_sensitivity(stack, 1e3) == pytest.approx(1.0, abs=1e-3)
 
 
 def test_sheet_resistance_moves_q_the_right_way():

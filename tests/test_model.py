@@ -1,0 +1,297 @@
+# ---------------------------------------------------------------------------
+# test_model.py  oscillator model equations and readers
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoylc import model, spiral
+from hoylc.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def series_coil(resistance, inductance):
+    return lambda frequency: 1 / (resistance + 2j * math.pi * frequency * inductance)
+
+
+# ---------------------------------------------------------------------------
+# Frequency
+# ---------------------------------------------------------------------------
+
+def test_series_r_lc_tank_frequency():
+    # 1.5 nH with 5 ohm in series, 0.5 pF across:
+    # omega^2 = 1 / (L C) - (R / L)^2 gives 5.787252 GHz, against 5.811517 GHz lossless
+    blocks = [model.Block("tank", 0.5e-12, 0.0)]
+    found = model.oscillation_frequency(series_coil(5.0, 1.5e-9), blocks)
+    assert found == pytest.approx(5.787252e9, abs=2e3)
+    assert abs(found / 5.811517e9 - 1) > 4e-3
+
+
+def test_frequency_adds_block_capacitances():
+    split = [model.Block("core", 0.2e-12, -1e-3), model.Block("bank", 0.3e-12, 1e-4)]
+    whole = [model.Block("tank", 0.5e-12, 0.0)]
+    coil = series_coil(5.0, 1.5e-9)
+    assert model.oscillation_frequency(coil, split) == pytest.approx(
+        model.oscillation_frequency(coil, whole), abs=2.0)
+
+
+def test_tank_without_resonance_fails():
+    with pytest.raises(MeasureError, match="no resonance"):
+        model.oscillation_frequency(series_coil(5.0, 1.5e-9), [model.Block("tank", 5e-12, 0.0)])
+
+
+def test_coil_admittance_is_the_spiral_differential_impedance():
+    frequency = np.array([2e9, 5.7e9])
+    y = spiral.y_matrix(spiral.elements(spiral.DESIGN, spiral.Stack(sheet_resistance=0.015)), frequency, 85)
+    from hoylc import extract
+    expected = 1 / extract.differential_impedance(y)
+    found = model.coil_admittance(frequency, 85, 0.015)
+    assert np.allclose(found, expected, rtol=1e-9)
+    assert isinstance(model.coil_admittance(5.7e9, 85, 0.015), complex)
+
+
+def test_coil_sheet_and_temperature_lower_its_q():
+    typical = model.coil_admittance(5.7e9, 27, 0.011)
+    slow = model.coil_admittance(5.7e9, 85, 0.015)
+    assert slow.real > typical.real > 0
+
+
+# ---------------------------------------------------------------------------
+# Loss, amplitude and Q
+# ---------------------------------------------------------------------------
+
+def test_loaded_q_of_a_parallel_rlc():
+    # ideal L and C with R across: Q = omega0 C R
+    inductance, capacitance, resistance = 1.5e-9, 0.5e-12, 800.0
+    coil = lambda frequency: 1 / (2j * math.pi * frequency * inductance)  # noqa: E731
+    blocks = [model.Block("tank", capacitance, 1 / resistance)]
+    frequency = model.oscillation_frequency(coil, blocks)
+    quality = model.loaded_q(frequency, coil, blocks, 1 / resistance)
+    assert quality == pytest.approx(2 * math.pi * frequency * capacitance * resistance, rel=1e-5)
+
+
+def test_loss_counts_the_coil_and_passive_blocks_only():
+    coil = lambda frequency: complex(1e-3, -8e-3)  # noqa: E731
+    passive = [model.Block("bank", 1e-13, 1e-4), model.Block("buffer", 1e-14, -5e-5)]
+    assert model.loss_conductance(5.7e9, coil, passive) == pytest.approx(1.05e-3)
+
+
+def test_current_limited_amplitude():
+    # (2 / pi) 1 mA 800 ohm
+    assert model.current_limited_amplitude(1e-3, 800) == pytest.approx(0.509296, rel=1e-6)
+
+
+@pytest.mark.parametrize("centre_tap, expected", [(0.45, "current"), (0.2, "voltage")])
+def test_amplitude_takes_the_limit_that_binds(centre_tap, expected):
+    peak, limit = model.amplitude(1e-3, 800, centre_tap)
+    assert limit == expected
+    assert peak == pytest.approx(min(0.509296, 2 * centre_tap), rel=1e-6)
+
+
+def test_signal_power():
+    assert model.signal_power(0.5, 800) == pytest.approx(0.5**2 / 1600)
+
+
+# ---------------------------------------------------------------------------
+# Phase noise
+# ---------------------------------------------------------------------------
+
+def test_leeson_at_a_hand_worked_point():
+    # f0 5.6 GHz, Q 8, 1 MHz, F 3, P 0.2 mW, 85 C:
+    # 2 F k T / P = 1.48344e-16, (f0 / (2 Q df))^2 = 122500, so -107.406 dBc/Hz
+    value = model.leeson(5.6e9, 8.0, 1e6, 3.0, 0.2e-3, 85.0)
+    assert model.decibels(value) == pytest.approx(-107.406, abs=0.001)
+
+
+def test_frequency_noise_of_a_white_density():
+    # 10 nV/rtHz on 100 MHz/V is 1 Hz^2/Hz, so 1 / (2 (1 MHz)^2) = -123.01 dBc/Hz
+    value = model.frequency_noise(1e-16, 100e6, 1e6)
+    assert model.decibels(value) == pytest.approx(-123.0103, abs=1e-4)
+
+
+def test_frequency_noise_falls_20_db_a_decade_for_a_white_density():
+    near, far = model.frequency_noise(1e-16, 100e6, np.array([1e5, 1e6]))
+    assert model.decibels(near) - model.decibels(far) == pytest.approx(20.0)
+
+
+def test_noise_factor_terms():
+    # 4 k T / R at 85 C and 800 ohm is 2.4722e-23 A^2/Hz
+    terms = model.noise_factor_terms(2.4722e-23, 2.4722e-23 * math.pi**2, 800, 85)
+    assert terms["pair"] == pytest.approx(1.0, rel=1e-4)
+    assert terms["tail"] == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("contributions", [
+    {"tank": 1e-12, "varactor_gates": 3e-12},
+    {"varactor_gates": 3e-12, "tank": 1e-12},
+])
+def test_dominant_contribution_in_either_order(contributions):
+    assert model.dominant(contributions) == "varactor_gates"
+
+
+def test_dominant_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        model.dominant({})
+
+
+def test_figure_of_merit():
+    # -110 dBc/Hz at 1 MHz from 5.6 GHz on 1 mW: -110 - 74.96 + 0
+    assert model.figure_of_merit(-110, 5.6e9, 1e6, 1e-3) == pytest.approx(-184.9638, abs=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Waveform readings
+# ---------------------------------------------------------------------------
+
+def uneven_time(stop, count, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+
+
+def test_fundamental_of_an_unevenly_sampled_sine():
+    frequency = 5.6e9
+    time = uneven_time(40 / frequency, 40000)
+    values = 0.3 * np.cos(2 * math.pi * frequency * time - 0.4) + 0.1
+    found = model.fundamental(time, values, frequency)
+    assert abs(found) == pytest.approx(0.3, rel=1e-4)
+    assert -np.angle(found) == pytest.approx(0.4, abs=1e-4)
+
+
+def test_block_admittances_of_a_known_capacitance_and_conductance():
+    frequency, capacitance, conductance = 5.6e9, 120e-15, -1.2e-3
+    time = uneven_time(40 / frequency, 40000)
+    omega = 2 * math.pi * frequency
+    voltage = 0.4 * np.sin(omega * time)
+    current = conductance * voltage + capacitance * 0.4 * omega * np.cos(omega * time)
+    table = {"time": time, "tankp": voltage / 2 + 0.5, "tankn": -voltage / 2 + 0.5,
+             "i(vsense_core_p)": current, "i(vsense_core_n)": -current}
+    block, = model.block_admittances(table, frequency, ["core"])
+    assert block.capacitance == pytest.approx(capacitance, rel=1e-3)
+    assert block.conductance == pytest.approx(conductance, rel=1e-3)
+
+
+def test_block_admittances_without_a_sense_current_fail():
+    time = np.linspace(0, 5e-9, 5000)
+    table = {"time": time, "tankp": np.sin(3.6e10 * time), "tankn": -np.sin(3.6e10 * time)}
+    with pytest.raises(MeasureError, match="vsense_bank"):
+        model.block_admittances(table, 5.7e9, ["bank"])
+
+
+def test_reference_frequency_needs_a_settled_window():
+    frequency = 5.6e9
+    time = uneven_time(6e-9, 12000)
+    steady = {"time": time, "xdut.tankp": 0.5 * np.sin(2 * math.pi * frequency * time),
+              "xdut.tankn": -0.5 * np.sin(2 * math.pi * frequency * time)}
+    found, swing = model.reference_frequency(steady)
+    assert found == pytest.approx(frequency, rel=1e-5)
+    assert swing == pytest.approx(2.0, rel=1e-3)
+
+    chirp = 2 * math.pi * (frequency * time + 0.5 * 5e6 / 6e-9 * time**2)
+    drifting = {"time": time, "xdut.tankp": 0.5 * np.sin(chirp), "xdut.tankn": -0.5 * np.sin(chirp)}
+    with pytest.raises(MeasureError, match="not settled"):
+        model.reference_frequency(drifting)
+
+
+# ---------------------------------------------------------------------------
+# Simulation results
+# ---------------------------------------------------------------------------
+
+def test_noise_result_is_read_as_a_density(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e4 2e-8\n 1e5 1e-8\n")
+    frequencies, densities = model.read_noise(path)
+    assert list(frequencies) == [1e4, 1e5]
+    assert densities == pytest.approx([4e-16, 1e-16])
+    assert model.density_at(frequencies, densities, 1e5) == pytest.approx(1e-16)
+    with pytest.raises(model.SimulationError, match="outside"):
+        model.density_at(frequencies, densities, 1e6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no noise result"),
+    ("", "empty"),
+    (" frequency onoise_spectrum\n 1e4 2e-8 3\n", "not a frequency and a density"),
+    (" frequency onoise_spectrum\n 1e4 2e-8x\n", "garbled"),
+    (" frequency onoise_spectrum\n 1e4 nan\n", "not a finite"),
+])
+def test_missing_or_garbled_noise_result_fails(tmp_path, text, message):
+    path = tmp_path / "noise.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(model.SimulationError, match=message):
+        model.read_noise(path)
+
+
+def test_tank_fixture_follows_the_top_level():
+    fixture, blocks = model.tank_fixture()
+    assert blocks == ["core", "bank", "varactor", "buffer", "wiring"]
+    assert " inductor" not in fixture
+    assert "vsense_wiring_p tankp wiring_tankp 0" in fixture
+    assert "xcore vdd 0 vbp en_n ct core_tankp core_tankn vco_core" in fixture
+
+
+def test_model_outside_signoff_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "hoylc.model", "--dir", str(tmp_path)],
+                          capture_output=True, text=True, cwd=ROOT, env=environment)
+    assert done.returncode != 0
+    assert "Error: model: not run by signoff" in done.stdout
+    assert "Traceback" not in done.stderr
+
+
+def test_failed_simulation_fails_the_model(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param topmetal2_sheet=0.011\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27", SIGNOFF_TOPMETAL2_SHEET="0.011",
+                       SIGNOFF_CORNER="nokit")
+    done = subprocess.run([sys.executable, "-m", "hoylc.model", "--dir", str(tmp_path / "run")],
+                          capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
+    assert done.returncode != 0
+    assert "Error: model: tank_pass1" in done.stdout
+    assert "freq_ghz" not in done.stdout
+
+
+def test_step_limit_holds_the_window_step(tmp_path):
+    deck = tmp_path / "step.sp"
+    deck.write_text("\n".join([
+        "* step.sp  step limit of the reference window",
+        "vin in 0 sin(0 1 1g)",
+        "rin in out 1k",
+        "cout out 0 1p",
+        model.step_limit(5e-9, 1e-12),
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "tran 1p 6n 0 50p",
+        "wrdata step.txt v(out)",
+        ".endc",
+        ".end", ""]))
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, timeout=120, check=True)
+    from hoylc.waveform import read_table
+    time = read_table(tmp_path / "step.txt")["time"]
+    inside = np.diff(time[time >= 5e-9])
+    before = np.diff(time[time <= 4.9e-9])
+    assert inside.max() <= 1e-12 * 1.001
+    assert before.max() > 10e-12
+
+
+@pytest.mark.parametrize("text, code", [("7.0", 7), ("0", 0)])
+def test_band_code_as_signoff_passes_it(text, code):
+    assert model.band_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["8", "2.5", "x"])
+def test_wrong_band_code_fails(text):
+    import argparse
+    with pytest.raises(argparse.ArgumentTypeError):
+        model.band_code(text)
