@@ -306,6 +306,14 @@ breakpoint after the first edge, and the window ran at the coarse 4 ps step
 while looking fine. The pulse now has equal rise, width and fall, and a test
 of a small RC deck checks the largest step inside and before the window.
 
+1.28 Band code from signoff's parameter
+---------------------------------------
+
+The first ``make model-codes`` run failed at every corner, because signoff
+hands a parameter given with ``--at code=0`` to a command bench as
+SIGNOFF_CODE=0.0, which the model read as an integer. The model now takes a
+band code written as a whole number in either form and rejects any other.
+
 2. Known model limits
 =====================
 
@@ -324,3 +332,9 @@ Magic's extraction puts the whole junction area on one finger and writes
 ``as=0`` on the others, for which the kit's model then computes its own areas.
 That junction is counted about twice on the extracted varactor. It sits on the
 filtered tuning node behind the 1 pF capacitor, so the tank does not see it.
+
+The oscillator model's amplitude is the current-limited estimate (2/pi)
+I_tail R_p, which reads 12% below the transistors' swing at typical and 19%
+at slow (CI run of commit 0ed78f9), so its phase noise is pessimistic by 1 to
+2 dB. The model leaves out flicker noise of the core, AM-to-PM conversion and
+the Groszkowski shift.

@@ -62,11 +62,12 @@ The findings and their coverage are listed in the next table.
      - high
      - Varactor gates AC-coupled through cap_cmim and biased from vbv near
        vdd/2 + Vth through rppd.
-     - ``make tune`` sweeps vtune in 0.1 V steps at codes 0, 4 and 7. Inside
+     - ``make tune`` sweeps vtune in 0.2 V steps at every code. Inside
        0.2 V to vdd - 0.2 V the span was 172, 202 and 229 MHz at typical and
-       152, 179 and 203 MHz at slow on the first cut (schematic), and 155,
-       185 and 213 MHz at typical and 140, 172 and 200 MHz at slow with the
-       drawn blocks extracted (``doc/tune.png``).
+       152, 179 and 203 MHz at slow for codes 0, 4 and 7 on the first cut
+       (schematic), and 155 to 213 MHz at typical and 139 to 197 MHz at slow
+       over codes 0 to 7 with the drawn blocks extracted (``doc/tune.png``,
+       commit 0ed78f9).
    * - D4
      - The coil's own capacitance was counted twice, which moves the bands up
        by about 4%.
@@ -74,7 +75,8 @@ The findings and their coverage are listed in the next table.
      - L0_diff of 3.0 nH is read at 1 GHz or below and the coil's capacitance
        is counted once.
      - Known-answer tests of the coil netlist at 1 GHz and 5.7 GHz. The
-       model_frequency row once the model exists.
+       model_frequency row: 0.55% at typical and 0.20% at slow (CI run of
+       commit 0ed78f9).
    * - D5
      - Off bank switch nodes biased at vdd follow the tank up to 1.65 V at
        fast, above the 1.6 V of the sg13_lv model card.
@@ -82,7 +84,8 @@ The findings and their coverage are listed in the next table.
      - Off nodes return through rppd to a mid-rail bias.
      - The project's rows device_stress (osc) and enable_stress (startup)
        hold ``stress_v`` over every MOS device to 1.6 V at every corner. The
-       crossings run, not yet made, includes fast at 1.32 V.
+       crossings run (``doc/crossings.rst``) gave at most 1.50 V, at tt,
+       1.32 V and -20 C.
    * - D6
      - A ``.ic`` of 1 mV on the tank drives a DC current through the coil and
        rings the tank at 10 to 60 mV on release.
@@ -102,7 +105,9 @@ The findings and their coverage are listed in the next table.
      - medium
      - Effective C and loss from driven transients at the model's amplitude,
        and a trapezoidal reference with steps of 1 ps or less.
-     - Not built yet. The model and the model_frequency row are pending.
+     - model_frequency row at typical and slow, 0.55% and 0.20%. The project
+       row reference_step reruns the reference with its window step halved:
+       0.0014% at both corners (CI run of commit 0ed78f9).
    * - D9
      - The CI budget summed to 84 to 95 CPU-minutes.
      - medium
@@ -187,13 +192,17 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - The 1% model-frequency budget had no share for the coil's series loss.
      - medium
      - The model solves Im(Y) = 0 with the coil's own two-port Y.
-     - Not built yet. The model is a later stage and its rows stay pending.
+     - A known-answer test on a series-R LC tank (5.787 GHz against 5.812 GHz
+       lossless). model_frequency at typical and slow.
    * - F4
      - A core-only Leeson estimate misses the tuning path's frequency noise.
      - medium
      - The model adds the varactor gate resistors and vbv times the tuning
        slope.
-     - Not built yet. The model is a later stage and its rows stay pending.
+     - A known-answer test of the frequency-noise term. At slow the gate
+       resistors give -103.4 dBc/Hz and vbv -110.4 dBc/Hz on their own, and
+       the total is -100.3 dBc/Hz, which meets phase_noise and misses the
+       stretch row (CI run of commit 0ed78f9).
    * - F5
      - The core bench read gm and vdss from device probes, which an extracted
        netlist renumbers.

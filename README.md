@@ -17,80 +17,37 @@ hoylc is a 5.7 GHz LC voltage-controlled oscillator for the 5 GHz WLAN uplink sy
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the `.ci/run` of commit ead8810 on a clean clone, the run that CI repeats. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs). The coil's TopMetal2 sheet resistance follows the passives (0.011, 0.015 and 0.007 ohm per square).
+Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the `.ci/run` of commit 0ed78f9 on a clean clone, the run that CI repeats. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. The model rows come from the Python model of frequency, amplitude and phase noise (`python3 -m hoylc.model`), whose phase noise is an estimate built from .noise. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs).
 
 | Row | Limit | Figure (worst corner) | Bench | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical, settled tank swing at code 4 | at least 400 mVpp | 1512 mVpp | osc | extracted | met |
-| function, the same at every corner | at least 400 mVpp | 1027 mVpp (slow) | osc | extracted | met |
-| startup, t90 after enable at code 0 | at most 40 ns | 6.78 ns (slow) | startup | extracted | met |
-| startup_mismatch, 10 seeds a corner | at most 40 ns | 6.98 ns (slow) | startup | extracted | met |
+| function, the same at every corner | at least 400 mVpp | 1103 mVpp (slow) | osc | extracted | met |
+| startup, t90 after enable at code 0 | at most 40 ns | 6.18 ns (slow) | startup | extracted | met |
+| startup_mismatch, 10 seeds a corner | at most 40 ns | 6.38 ns (slow) | startup | extracted | met |
 | band_overlap, least adjacent overlap | at least 20 MHz | 55.7 MHz (slow) | bands | extracted | met |
-| band_low, lowest frequency | at most 5.5 GHz | 5.416 GHz (slow_bcs) | bands | extracted | met |
-| band_high, highest frequency | at least 5.9 GHz | 6.084 GHz (slow_cold) | bands | extracted | met |
-| swing, least over codes and vtune ends | at least 400 mVpp | 766 mVpp (slow) | bands | extracted | met |
+| band_low, lowest frequency | at most 5.5 GHz | 5.414 GHz (slow_bcs) | bands | extracted | met |
+| band_high, highest frequency | at least 5.9 GHz | 6.091 GHz (slow_cold) | bands | extracted | met |
+| swing, least over codes and vtune ends | at least 400 mVpp | 837 mVpp (slow) | bands | extracted | met |
 | power at typical | at most 10 mW | 3.41 mW | osc | extracted | met |
-| phase_noise at slow, code 4 | at most -96 dBc/Hz | none | model | model | open, model not built |
-| phase_noise_stretch | at most -102 dBc/Hz | none | model | model | printed only, model not built |
-| model_frequency | at most 1% | none | model | model | open, model not built |
-| buffer_drive (project), output over tank swing | at least 0.8 | 0.590 (slow_bcs) | osc | extracted | open, unmet after three attempts |
-| buffer_swing (project), output swing | at least 400 mVpp | 634 mVpp (slow) | osc | extracted | met |
-| device_stress (project), any two MOS terminals, settled runs | at most 1.6 V | 1.51 V (fast) | osc | extracted | met |
-| enable_stress (project), the same through enable | at most 1.6 V | 1.46 V (fast) | startup | extracted | met |
-| vtune_ripple (project), vtune pin behind 1 kohm | at most 10 mVpp | 7.8 mVpp (fast) | osc | extracted | met |
-| powerdown_swing (project), en held low, code 7 | at most 1 mVpp | 1.5e-5 mVpp (fast) | pd | extracted | met |
+| phase_noise at slow, code 4 | at most -96 dBc/Hz | -100.3 dBc/Hz | model | model estimate from .noise | met |
+| phase_noise_stretch | at most -102 dBc/Hz | -100.3 dBc/Hz | model | model estimate from .noise | missed, printed only |
+| model_frequency, model against transistors | at most 1% | 0.55% (typical), 0.20% (slow) | model | model and extracted | met |
+| buffer_drive (project), output over tank swing | at least 0.8 | 0.588 (slow_bcs) | osc | extracted | open, unmet after three attempts |
+| buffer_swing (project), output swing | at least 400 mVpp | 675 mVpp (slow) | osc | extracted | met |
+| device_stress (project), any two MOS terminals, settled runs | at most 1.6 V | 1.49 V (fast) | osc | extracted | met |
+| enable_stress (project), the same through enable | at most 1.6 V | 1.44 V (fast) | startup | extracted | met |
+| vtune_ripple (project), vtune pin behind 1 kohm | at most 10 mVpp | 7.4 mVpp (fast) | osc | extracted | met |
+| powerdown_swing (project), en held low, code 7 | at most 1 mVpp | 5.9e-7 mVpp (fast) | pd | extracted | met |
+| reference_step (project), model reference with its step halved | at most 0.05% | 0.0014% (slow) | model | extracted | met |
 
-The figures at each corner are given in the next table, from the same run.
+In this table "extracted" means that the core, the band bank and the varactor are their extracted layouts, while the bias block, the buffer and the coil are netlists.
 
-| Figure | typical | slow | slow_cold | fast | slow_bcs |
-|---|---|---|---|---|---|
-| osc tank swing (mVpp) | 1512 | 1027 | 1508 | 1828 | 1576 |
-| osc frequency at code 4, vtune = vdd/2 (GHz) | 5.707 | 5.601 | 5.611 | 5.729 | 5.861 |
-| osc output swing (mVpp) | 994 | 634 | 919 | 1262 | 931 |
-| osc supply power (mW) | 3.41 | 2.78 | 2.66 | 4.10 | 2.76 |
-| osc vtune ripple (mVpp) | 4.3 | 2.1 | 3.9 | 7.8 | 4.9 |
-| startup t90 (ns) | 3.53 | 6.78 | 3.72 | 2.59 | 3.78 |
-| bands lowest and highest frequency (GHz) | 5.242, 6.158 | 5.089, 6.093 | 5.116, 6.084 | 5.322, 6.130 | 5.416, 6.281 |
-| bands least overlap (MHz) | 76.0 | 55.7 | 59.6 | 93.2 | 82.8 |
-| bands least swing (mVpp) | 1340 | 766 | 1257 | 1740 | 1401 |
-| pd supply current with en low (uA) | 180 | 161 | 150 | 206 | 166 |
+The datasheet, `doc/datasheet.rst`, gives every row at each corner, the model and its phase-noise contributions, power-down current, tuning range and slope at each code, output swing, the coil at each corner, the curves, the layouts, the corner crossings and mismatch, and the known limits. The design notes (`doc/design_notes.rst`) keep each failure met with its cause and fix, and the design review (`doc/design_review.rst`) each finding with the run that covers it.
 
-Each drawn block is signed off in its own configuration of kind analog, with zero errors in the kit's KLayout DRC deck, an LVS match in netgen and one row on the block alone, at the same five corners. The project's own script (`python3 -m hoylc.rules`) measures rule LU.b and the wide-metal spacing on each GDS, because the kit's deck does not see two wide lines too close together (design notes, 1.21). The results are given in the next table, from `signoff run` of each configuration in the same CI run.
+The whole of `.ci/run` on a clean clone of commit 0ed78f9 took 2400 s of wall time on 8 cores. Two `make tune` simulations ran beside it for most of that time. `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts, and the phase-noise stretch goal, which is printed only.
 
-| Block | Size (um) | Wiring C (fF) | Own row, worst corner | LU.b tie distance (um) | Wide-metal spacing violations |
-|---|---|---|---|---|---|
-| vco_core | 19.3 x 21.3 | 95 | gm over the 2.8 mS tank loss, at least 1.5: 1.70 (slow) | 6.17 | 0 |
-| band_bank | 54.5 x 96.7 | 273 | Q with every unit in, at least 20: 38.6 (slow) | 8.61 | 0 |
-| varactor | 48.1 x 73.0 | 65 | capacitance change over vtune, at least 33 fF: 33.4 fF (slow_bcs) | 1.44 | 0 |
-
-The layouts are drawn in `doc/layout_vco_core.png`, `doc/layout_band_bank.png` and `doc/layout_varactor.png` (`python3 -m hoylc.layout_plot`).
-
-The corner crossings that the locked corners leave out were run once outside CI with `make crossings`, every block bench and the whole oscillator's osc, pd, startup and bands, with the drawn blocks extracted. Every row holds at every crossing except buffer_drive, which is open at every corner. The main figures are given in the next table, and the whole record is `doc/crossings.rst`.
-
-| Crossing | Conditions | Lowest, highest frequency (GHz) | Least overlap (MHz) | t90 (ns) | Least swing at code 4 and over the bands (mVpp) | Largest stress, settled and through enable (V) |
-|---|---|---|---|---|---|---|
-| ss_cold_typ | ss, 1.08 V, -20 C, typical passives | 5.258, 6.158 | 72.2 | 3.23 | 1707, 1523 | 1.38, 1.32 |
-| ff_hot_low | ff, 1.08 V, 85 C, typical passives | 5.217, 6.140 | 76.9 | 4.60 | 1211, 1037 | 1.15, 1.15 |
-| tt_high_cold | tt, 1.32 V, -20 C, typical passives | 5.232, 6.124 | 77.2 | 2.95 | 1725, 1584 | 1.50, 1.42 |
-| slow_bcs | ss, 1.08 V, 85 C, bcs passives | 5.416, 6.280 | 82.8 | 3.78 | 1576, 1401 | 1.33, 1.29 |
-| fast_wcs | ff, 1.32 V, -20 C, wcs passives | 5.079, 6.026 | 69.0 | 3.16 | 1483, 1322 | 1.39, 1.35 |
-
-The crossings were run on commit cdb5050 and the mismatch run below on commit 43d5d71, with the same circuits as the CI run but osc's vtune-end runs at 70 ns and each bands point at 80 ns, before both were lengthened to 90 ns (design notes, 1.24). Both passive crossings keep more than 1% of margin on the extracted blocks: 5.416 GHz against 5.5 GHz at slow_bcs (1.5%) and 6.026 GHz against 5.9 GHz at fast_wcs (2.1%).
-
-Start-up over mismatch was run once outside CI with `make mismatch`, 40 fixed seeds at each corner of the row startup_mismatch, with the drawn blocks extracted (CI runs the first 10 seeds). The spread of t90 is given in the next table.
-
-| Corner | Least (ns) | Mean (ns) | Greatest (ns) | Standard deviation (ns) |
-|---|---|---|---|---|
-| typical | 3.33 | 3.50 | 3.63 | 0.070 |
-| slow | 6.50 | 6.71 | 6.98 | 0.114 |
-| slow_cold | 3.63 | 3.74 | 3.82 | 0.052 |
-| fast | 2.50 | 2.57 | 2.68 | 0.040 |
-
-The coil model gives L0_diff = 3.00 nH at 1 GHz, Q_diff = 10.0 at 5.7 GHz and 27 C on the typical sheet resistance (7.0 at wcs and 85 C, 15.0 at bcs and -20 C), and a differential self-resonance of 21.1 GHz (`python3 -m hoylc.spiral`, model, checked by ngspice .ac in the tests at three sheet resistances). Its curves are in `doc/inductor_lq.png`. The frequency against vtune at band codes 0, 4 and 7, from `make tune` at typical and slow with the drawn blocks extracted (commit 9cbe29d for slow and the final tune bench for typical, same circuits), is in `doc/tune.png`. Inside 0.2 V to vdd - 0.2 V the fine tuning spans 155, 185 and 213 MHz at typical and 140, 172 and 200 MHz at slow, for codes 0, 4 and 7.
-
-The whole of `.ci/run` on a clean clone of commit ead8810 took 2359 s of wall time on 8 cores, with one other simulation running beside it. Most of it is the main configuration's spec check (1973 s), whose longest runs are the five bands benches of about 25 minutes each on the extracted blocks. `.ci/run` prints its own wall time at its end.
-
-Open items, each with its reason, are listed in `signoff/pending`: the oscillator model and its two rows, the buffer's 0.8 output ratio, the fault that must move a figure of the model, and the datasheet.
+hoylc has no logic, so the specification's logic rows and its planted logic fault do not apply. Its planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, which moves the model's frequency error past model_frequency), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
 
 ## Set-up and use
 
@@ -99,7 +56,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make install run     # installs the Python package, simulates the oscillator at typical and prints its figures
     make install test    # installs the Python package, then runs pytest and the sign-off of every configuration
 
-`make test` is the test command that CI runs. Other targets are `make layout` (writes the GDS of the drawn blocks under `build/layout`), `make crossings` (every bench at the corner crossings, recorded in `doc/crossings.rst`), `make mismatch` (start-up over 40 mismatch seeds at each corner of its row), `make seed` (start-up with the seed halved and doubled), `make tune` (frequency against vtune at band codes 0, 4 and 7) and `make inductor` (regenerates `netlist/inductor.spice` from the spiral model).
+`make test` is the test command that CI runs. Other targets are `make layout` (writes the GDS of the drawn blocks under `build/layout`), `make crossings` (every bench at the corner crossings, recorded in `doc/crossings.rst`), `make mismatch` (start-up over 40 mismatch seeds at each corner of its row), `make seed` (start-up with the seed halved and doubled), `make tune` (frequency against vtune at every band code, typical and slow), `make model-codes` (the model against the transistors at band codes 0 and 7) and `make inductor` (regenerates `netlist/inductor.spice` from the spiral model).
 
 The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with NumPy and the klayout module, and the sign-off command `signoff`. `signoff run` is the project's sign-off, and its last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
@@ -108,9 +65,9 @@ The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT/ihp
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block, the top level `hoylc.spice`, and `inductor.spice`, which `python3 -m hoylc.spiral` generates |
-| `benches/` | ngspice decks of the whole oscillator (osc, pd, startup, bands, tune) and of each block |
+| `benches/` | ngspice decks of the whole oscillator (osc, pd, startup, bands, tune) and of each block; the model bench is a command (`python3 -m hoylc.model`) |
 | `layout/` | one Magic Tcl script a drawn block (vco_core, band_bank, varactor) |
-| `hoylc/` | spiral model, L and Q extraction, waveform measures of the benches, terminal stress, the layout rule script, layout plots and the crossings record |
+| `hoylc/` | spiral model, L and Q extraction, oscillator model, waveform measures of the benches, terminal stress, the layout rule script, datasheet curves and tables, layout plots and the crossings record |
 | `signoff/` | sign-off configurations (the whole oscillator, each drawn block, the crossings), the copy of the locked limits, and the open items |
 | `tests/` | pytest known-answer tests, test cases and planted faults |
-| `doc/` | design review, design notes, crossings record, curves and layout plots |
+| `doc/` | datasheet, design review, design notes, crossings record, curves and layout plots |
