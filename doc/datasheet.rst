@@ -1037,7 +1037,9 @@ on the way, with its cause and fix, is kept in the design notes.
    of 1.0 to 1.8 Vpp differential on a 1.08 V supply leaves a follower too
    little headroom. The planned NMOS followers were kept, and the row
    buffer_swing holds the output to the tank's own 400 mVpp floor at every
-   corner.
+   corner. Because the row is open, ``signoff run --release`` of the
+   clean clone of commit 0ed78f9 ended SIGNOFF FAIL, with every other check
+   passed.
 2. **Phase-noise stretch goal.** The estimate at slow is -100.3 dBc/Hz
    against the stretch goal of -102 dBc/Hz, which is printed only. The
    varactor gate resistors are the largest term (section 5.3), because the

@@ -45,7 +45,7 @@ In this table "extracted" means that the core, the band bank and the varactor ar
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner, the model and its phase-noise contributions, power-down current, tuning range and slope at each code, output swing, the coil at each corner, the curves, the layouts, the corner crossings and mismatch, and the known limits. The design notes (`doc/design_notes.rst`) keep each failure met with its cause and fix, and the design review (`doc/design_review.rst`) each finding with the run that covers it.
 
-The whole of `.ci/run` on a clean clone of commit 0ed78f9 took 2400 s of wall time on 8 cores. Two `make tune` simulations ran beside it for most of that time. `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts, and the phase-noise stretch goal, which is printed only.
+The whole of `.ci/run` on a clean clone of commit 0ed78f9 took 2400 s of wall time on 8 cores. Two `make tune` simulations ran beside it for most of that time. `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts, and the phase-noise stretch goal, which is printed only. `signoff run signoff/hoylc.toml --release` was run once on the same clean clone and ended SIGNOFF FAIL after 1994 s: a release allows no open row, and buffer_drive is open with no `out_of_reach` record in the locked limits file. Its lock, its faults (2 of 2) and every other row passed.
 
 hoylc has no logic, so the specification's logic rows and its planted logic fault do not apply. Its planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, which moves the model's frequency error past model_frequency), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
 
