@@ -235,6 +235,14 @@ def tune(folder, roots, spacing_ns):
     return figures, []
 
 
+def report(figures, notes):
+    """Notes, then each figure as the ``name = value`` line that signoff reads."""
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 BENCHES = {"osc": osc, "startup": startup, "bands": bands, "tune": tune, "pd": pd}
 
 
@@ -255,10 +263,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"Error: {arguments.bench}: {error}")
         return 1
-    for note in notes:
-        print(f"note: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures, notes)
     return 0
 
 

@@ -47,14 +47,15 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from hoylc import spiral
+from hoylc.measure import report
 from hoylc.stress import logical_lines
-from hoylc.waveform import MeasureError, read_table, rising_crossings, vector, window
+from hoylc.waveform import MeasureError, frequency as window_frequency, mean, read_table, vector, window
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -215,19 +216,17 @@ def figure_of_merit(noise_dbc, frequency, offset, power):
 # Waveform readings
 # ---------------------------------------------------------------------------
 
+def last_cycles(time, frequency, cycles=CYCLES):
+    """Start and stop of the last whole cycles of a run."""
+    stop = float(time[-1])
+    return stop - cycles / frequency, stop
+
+
 def fundamental(time, values, frequency, cycles=CYCLES):
     """Complex amplitude at the frequency, over the last whole cycles of a run."""
-    stop = float(time[-1])
-    start = stop - cycles / frequency
-    t, part = window(time, values, start, stop)
+    t, part = window(time, values, *last_cycles(time, frequency, cycles))
     kernel = np.exp(-2j * math.pi * frequency * t)
     return complex(2 * np.trapezoid(part * kernel, t) / (t[-1] - t[0]))
-
-
-def average(time, values, frequency, cycles=CYCLES):
-    stop = float(time[-1])
-    t, part = window(time, values, stop - cycles / frequency, stop)
-    return float(np.trapezoid(part, t) / (t[-1] - t[0]))
 
 
 @dataclass
@@ -253,8 +252,9 @@ def block_admittances(table, frequency, blocks):
 def tail_readings(table, frequency):
     """Tail current into the centre tap and the centre tap's mean level."""
     time = vector(table, "time")
-    current = average(time, vector(table, "i(vdn)") - vector(table, "i(vdp)"), frequency)
-    return current, average(time, vector(table, "ct"), frequency)
+    span = last_cycles(time, frequency)
+    current = mean(time, vector(table, "i(vdn)") - vector(table, "i(vdp)"), *span)
+    return current, mean(time, vector(table, "ct"), *span)
 
 
 def reference_frequency(table):
@@ -263,18 +263,11 @@ def reference_frequency(table):
     tank = vector(table, "xdut.tankp") - vector(table, "xdut.tankn")
     start, stop = float(time[0]), float(time[-1])
     middle = (start + stop) / 2
-    halves = []
-    for first, last in ((start, middle), (middle, stop)):
-        t, part = window(time, tank, first, last)
-        crossings = rising_crossings(t, part)
-        if len(crossings) < 3:
-            raise MeasureError("the reference holds fewer than three cycles in a half window")
-        halves.append((len(crossings) - 1) / (crossings[-1] - crossings[0]))
-    if abs(halves[1] - halves[0]) > REFERENCE_SETTLED_HZ:
-        raise MeasureError(f"reference frequency not settled: {halves[0] / 1e9:.5f} "
-                           f"then {halves[1] / 1e9:.5f} GHz")
-    crossings = rising_crossings(time, tank)
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0]), float(tank.max() - tank.min())
+    first, second = (window_frequency(time, tank, start, middle), window_frequency(time, tank, middle, stop))
+    if abs(second - first) > REFERENCE_SETTLED_HZ:
+        raise MeasureError(f"reference frequency not settled: {first / 1e9:.5f} "
+                           f"then {second / 1e9:.5f} GHz")
+    return window_frequency(time, tank, start, stop), float(tank.max() - tank.min())
 
 
 def read_noise(path):
@@ -333,7 +326,6 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
-    runs: list = field(default_factory=list)
 
     @classmethod
     def from_environment(cls, folder=None):
@@ -378,7 +370,6 @@ def simulate(corner, name, body, control, outputs):
     log = corner.folder / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=corner.folder,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    corner.runs.append(name)
     report = log.read_text(errors="replace") if log.is_file() else ""
     errors = [line for line in (report + done.stderr).split("\n")
               if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
@@ -393,13 +384,17 @@ def simulate(corner, name, body, control, outputs):
     return paths
 
 
-def bias_fixture():
+def supplies():
+    """vdd, en held high and the reference current, as the benches feed them."""
     return "\n".join([
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "iiref iref 0 50u",
-        "riref iref 0 100k",
-        "xbias vdd 0 iref en en_n vbp vbn vbv bias"])
+        "riref iref 0 100k"])
+
+
+def bias_fixture():
+    return supplies() + "\nxbias vdd 0 iref en en_n vbp vbn vbv bias"
 
 
 def code_pins(code):
@@ -431,7 +426,7 @@ def tank_fixture():
     Blocks are named after their instance (xbank gives bank), and every
     cparasitic load on the tank is grouped as wiring.
     """
-    lines, blocks = [], []
+    lines, blocks, sensed_sides = [], [], set()
     for name, nodes, model, parameters in top_level_instances():
         if model == "inductor":
             continue
@@ -443,7 +438,8 @@ def tank_fixture():
                 sensed = f"{block}_{node}"
                 if block not in blocks:
                     blocks.append(block)
-                if f"vsense_{block}_{side}" not in " ".join(lines):
+                if (block, side) not in sensed_sides:
+                    sensed_sides.add((block, side))
                     lines.append(f"vsense_{block}_{side} {node} {sensed} 0")
                 node = sensed
             mapped.append("0" if node == "vss" else node)
@@ -477,10 +473,7 @@ def run_tank(corner, frequency, peak, code, tune, tag="tank"):
     saved = settle - 0.05e-9
     stop = settle + CYCLES / frequency
     body = "\n".join([
-        "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "iiref iref 0 50u",
-        "riref iref 0 100k",
+        supplies(),
         code_pins(code),
         f"vtune vtune 0 {{{tune:.6g}*vdd}}",
         "coutp outp 0 40f",
@@ -674,8 +667,9 @@ def evaluate(corner, code, tune, with_reference=True, log=print):
     pair_density, tail_density = core_noise(corner, frequency)
     shares = noise_factor_terms(pair_density, tail_density, resistance, temperature)
     factor = 1 + sum(shares.values())
+    terms = {"tank": 1.0, **shares}
     contributions = {name: leeson(frequency, quality, OFFSET_HZ, value, power, temperature)
-                     for name, value in (("tank", 1.0), ("pair", shares["pair"]), ("tail", shares["tail"]))}
+                     for name, value in terms.items()}
 
     # tuning-path noise
     level, offsets, mean_bias, half_bias = tuning_noise(corner, solution.centre_tap, tune)
@@ -688,8 +682,8 @@ def evaluate(corner, code, tune, with_reference=True, log=print):
         "tuning_filter": np.clip(mean_ideal - half_ideal, 0, None),
     }
     curves = {name: frequency_noise(density, slope, offsets) for name, density in paths.items()}
-    for name, curve in curves.items():
-        contributions[name] = frequency_noise(density_at(offsets, paths[name], OFFSET_HZ), slope, OFFSET_HZ)
+    for name, density in paths.items():
+        contributions[name] = frequency_noise(density_at(offsets, density, OFFSET_HZ), slope, OFFSET_HZ)
 
     total = sum(contributions.values())
     noise_dbc = decibels(total)
@@ -717,7 +711,7 @@ def evaluate(corner, code, tune, with_reference=True, log=print):
     # curves for the datasheet
     offsets_list = [float(value) for value in offsets]
     core_curves = {name: leeson(frequency, quality, offsets, value, power, temperature)
-                   for name, value in (("tank", 1.0), ("pair", shares["pair"]), ("tail", shares["tail"]))}
+                   for name, value in terms.items()}
     everything = {**core_curves, **curves}
     record = {
         "corner": corner.name,
@@ -774,10 +768,7 @@ def main(argv=None):
         print(f"Error: model: {error}", file=sys.stderr)
         print(f"Error: model: {error}")
         return 1
-    for note in notes:
-        print(f"note: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures, notes)
     return 0
 
 
