@@ -27,16 +27,16 @@ save v(vdd) i(vtp) v(xdut.gp) v(vbv)
 op
 let scratch = v(vdd)
 set vddv = $&scratch
-set omega = 35.814156e9
-set period = 175.438596e-12
 set amplitude = 0.3
 
-* Run 60 ns so that the gate average has settled through the bias network,
-* then take the fundamental over the last 20 cycles.
-set tstop = 60e-9
-let scratch = $tstop - 20*$period
+* The gate average is moved by the swing and returns through the bias
+* resistor, so the fundamental is taken over the last 20 cycles of a run six
+* times the 5 ns limit of the bias time constant.
+set tstop = 30e-9
+let scratch = $tstop - 20/5.7e9
 set tfrom = $&scratch
 
+* capacitance and conductance per side at three tuning points
 foreach fraction 0 0.5 1
   set point = vtmid
   if $fraction = 0
@@ -49,14 +49,27 @@ foreach fraction 0 0.5 1
   alter vtn dc = $&vtune_set
   tran 1p $tstop $tfrom 1p
   linearize i(vtp)
-  let quadrature = mean(-i(vtp)*cos($omega*(time - 0)))
-  let scratch = 2*quadrature/($omega*$amplitude)*1e15
+
+  * A phase written through a set variable keeps only six digits, which
+  * turns part of the capacitive current into conductance, so it is a vector.
+  let phase = 2*pi*5.7e9*time
+  let quadrature = mean(-i(vtp)*cos(phase))
+  let inphase = mean(-i(vtp)*sin(phase))
+  let scratch = 2*quadrature/(2*pi*5.7e9*$amplitude)*1e15
   set c_$point = $&scratch
   echo "c_{$point}_ff = $&scratch"
+  let scratch = 2*inphase/$amplitude*1e6
+  set g_$point = $&scratch
+  echo "g_{$point}_us = $&scratch"
 end
 
 let dc_ff = $c_vt0 - $c_vtvdd
 print dc_ff
+
+* Largest per-side conductance of the three points. The tank's differential
+* admittance sees half of it.
+let g_side_us = max($g_vt0, max($g_vtmid, $g_vtvdd))
+print g_side_us
 
 * Gate bias pole from vbv at vtune = 0, where the gate capacitance is largest.
 alter vtn dc = 0

@@ -5,10 +5,10 @@
 # ---------------------------------------------------------------------------
 # Device sizes (netlist/varactor.spice)
 # ---------------------------------------------------------------------------
-set cc_w    15.8   ;# coupling MIM side, 5x the largest varactor C
-set rb_w    0.5    ;# gate bias rppd, about 30 kohm
-set rb_l    66.5
-set mv_w    10.0   ;# varactor total width over all fingers
+set cc_w    20.0   ;# coupling MIM side, 8.7x the largest varactor C
+set rb_w    0.5    ;# gate bias rppd, 5.0 kohm at bcs and -20 C
+set rb_l    10.7
+set mv_w    9.3    ;# varactor total width over all fingers
 set mv_l    0.5
 set mv_nf   5
 set rt_w    1.0    ;# tuning filter rppd, about 1 kohm
@@ -20,24 +20,27 @@ set ct_w    26.0   ;# tuning filter MIM, about 1 pF
 # ---------------------------------------------------------------------------
 set ring      1.0    ;# substrate-tie ring width
 set tank_w    6.0    ;# TopMetal1 tank strap width
-set x_cc      10.0
 set x_mv      6.0
 set x_stack   2.0    ;# vtf risers to the filter MIM top plate
 
+# Stacked from the bottom: filter MIM, filter resistor, varactors, coupling
+# MIMs. The gate bias resistors sit beside the coupling MIMs with their gate
+# ends level with the plates' top edge.
 set cc_half   [expr {$cc_w / 2 + 0.6}]
 set ct_half   [expr {$ct_w / 2 + 0.6}]
 set finger    [expr {$mv_w / $mv_nf}]
-set y_rb      [expr {3.32 + $rb_l / 2 + 0.28}]
-set y_top     [expr {$y_rb + $rb_l / 2 + 0.28}]
-set y_low     [expr {$y_rb - $rb_l / 2 - 0.28}]
 set y_ct      [expr {3.4 + $ct_half}]
-set y_cc      [expr {$y_top + 0.45 - $cc_half}]
-set y_gp      [expr {$y_cc - $cc_half - 0.6}]
-set y_mv      [expr {$y_gp - $finger / 2 - 1.67}]
-set y_rt      [expr {$y_mv - $rt_l / 2 - 0.28}]
+set y_rt      [expr {$y_ct + $ct_half + 1.0 + $rt_l / 2}]
+set y_mv      [expr {$y_rt + $rt_l / 2 + 0.28}]
+set y_gp      [expr {$y_mv + $finger / 2 + 1.67}]
+set y_cc      [expr {$y_gp + 0.6 + $cc_half}]
+set y_top     [expr {$y_cc + $cc_half - 0.45}]
+set y_rb      [expr {$y_top - 0.28 - $rb_l / 2}]
+set y_low     [expr {$y_rb - $rb_l / 2 - 0.28}]
+set x_cc      [expr {$cc_half + 1.5}]
 set x_rb      [expr {$x_cc + $cc_half + 2.8}]
 set x_ring    [expr {$x_rb + 1.7}]
-set height    [expr {$y_rb + $rb_l / 2 + 1.8 + $ring}]
+set height    [expr {$y_top + 1.52 + $ring}]
 
 # ---------------------------------------------------------------------------
 # Helpers
