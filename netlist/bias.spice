@@ -25,11 +25,37 @@ XM8 vbn en_n vss vss sg13_lv_nmos w=1u   l=0.13u ng=1     ; holds vbn at vss whe
 
 * varactor gate bias
 * The equal resistors split vdd - 2 Vgs evenly, so vbv sits at vdd/2 + Vgs.
-XR2 vdd vbv vss rppd w=1u l=19u b=0                       ; 5 kohm sets the output impedance
-XR3 vbv vst vss rppd w=1u l=19u b=0                       ; equal to XR2 for vdd/2
+XR2 vdd vdiv vss rppd w=1u l=19u b=0                      ; 5 kohm
+XR3 vdiv vst vss rppd w=1u l=19u b=0                      ; equal to XR2 for vdd/2
 XM9  vst vst vmid vss sg13_lv_nmos w=16u l=0.26u ng=4     ; wide, so that the varactor gate peak stays under 1.6 V at fast
 XM10 vmid vmid vss vss sg13_lv_nmos w=16u l=0.26u ng=4    ; matches XM9
-XC2 vbv vss  cap_cmim w=25u l=25u                         ; 0.9 pF holds vbv against tank coupling
+
+* vbv filter
+* Above its corner (about 15 kHz) the filter leaves the resistor's own noise
+* divided by (w R C)^2, so the density at 1 MHz is set by R and C, not by the
+* corner. rhigh makes the 4kTR of its resistance as rppd does, in a fifth of
+* the length, and carries no DC, so its larger flicker term stays idle.
+* cap_cmim stands in for a denser thin-oxide nMOS capacitor, whose gate
+* leakage at 85 C (48 nA at ss and 0.5 uA at ff for 20 pF) would drop 25 to
+* 160 mV across XR4.
+XR4 vdiv vbv vss rhigh w=0.5u l=18u b=7                   ; 0.32 Mohm at bcs and 85 C, 0.48 Mohm typical
+XC10 vbv vss cap_cmim w=30u l=30u                         ; 17 units at Magic's 30 um limit, 20.7 pF at bcs
+XC11 vbv vss cap_cmim w=30u l=30u
+XC12 vbv vss cap_cmim w=30u l=30u
+XC13 vbv vss cap_cmim w=30u l=30u
+XC14 vbv vss cap_cmim w=30u l=30u
+XC15 vbv vss cap_cmim w=30u l=30u
+XC16 vbv vss cap_cmim w=30u l=30u
+XC17 vbv vss cap_cmim w=30u l=30u
+XC18 vbv vss cap_cmim w=30u l=30u
+XC19 vbv vss cap_cmim w=30u l=30u
+XC20 vbv vss cap_cmim w=30u l=30u
+XC21 vbv vss cap_cmim w=30u l=30u
+XC22 vbv vss cap_cmim w=30u l=30u
+XC23 vbv vss cap_cmim w=30u l=30u
+XC24 vbv vss cap_cmim w=30u l=30u
+XC25 vbv vss cap_cmim w=30u l=30u
+XC26 vbv vss cap_cmim w=30u l=30u
 
 * wire loads
 XCW1 vbp  vss cparasitic c=10f
