@@ -36,7 +36,7 @@ XM10 vmid vmid vss vss sg13_lv_nmos w=16u l=0.26u ng=4    ; matches XM9
 * corner. rhigh makes the 4kTR of its resistance as rppd does, in a fifth of
 * the length, and carries no DC, so its larger flicker term stays idle.
 * cap_cmim stands in for a denser thin-oxide nMOS capacitor, whose gate
-* leakage at 85 C (48 nA at ss and 0.5 uA at ff for 20 pF) would drop 25 to
+* leakage at 85 C (48 nA at ss and 0.5 uA at ff for 20 pF) would drop 17 to
 * 160 mV across XR4.
 XR4 vdiv vbv vss rhigh w=0.5u l=18u b=7                   ; 0.32 Mohm at bcs and 85 C, 0.48 Mohm typical
 XC10 vbv vss cap_cmim w=30u l=30u                         ; 17 units at Magic's 30 um limit, 20.7 pF at bcs
