@@ -33,7 +33,7 @@ build/layout/%.gds: layout/%.tcl
 	  status=$$?; [ $$status -eq 0 ] && [ -s $*.gds ] || { cat $*.log; echo "Error: layout/$*.tcl wrote no GDS"; exit 1; }
 
 # Oscillator at one corner
-run: inductor
+run: inductor layout
 	signoff sim signoff/hoylc.toml osc --corner $(CORNER)
 
 # Tests and sign-off
@@ -52,7 +52,7 @@ signoff: inductor layout
 	done
 
 # Design-review runs, recorded in doc/design_review.rst
-seed: inductor
+seed: inductor layout
 	signoff sim signoff/hoylc.toml startup --corner slow --samples 0 --at kick=0.15,0.3,0.6
 
 # Frequency against vtune at every code, typical and slow side by side, once outside CI
