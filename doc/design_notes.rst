@@ -314,6 +314,89 @@ hands a parameter given with ``--at code=0`` to a command bench as
 SIGNOFF_CODE=0.0, which the model read as an integer. The model now takes a
 band code written as a whole number in either form and rejects any other.
 
+1.29 Varactor gate bias
+-----------------------
+
+The varactor gates were biased through 30 kohm of rppd (30.3 kohm at bcs and
+-20 C, 37.7 kohm at slow) behind 15.8 um coupling capacitors of about 5 times
+the varactor's largest capacitance. That resistor was the largest phase-noise
+term at slow (-103.4 dBc/Hz of -100.3), and its 15 to 18 ns time constant set
+the length of every oscillating bench. The gates are now biased through rppd
+of 0.5 um by 10.7 um, 5.0 kohm at bcs and -20 C and 6.2 kohm at slow, behind
+20 um coupling capacitors of 543 fF at bcs, 8.7 times the varactor's largest
+capacitance of 63 fF (fast). The varactor was narrowed from 10 um to 9.3 um
+(L 0.5 um, 5 fingers), so that the extracted capacitance per side at
+vtune = 0, vdd/2 and vdd stays within 0.6 fF of the earlier block at typical
+and slow, and the band plan holds. At slow the block loads each tank side
+with at most 151 uS (``g_side_us``), 6.2% of the tank's 1.21 mS differential
+loss. The gate bias time constant is 3.1 to 4.5 ns over the corners, held to
+5 ns by the row varactor_bias_tau of the varactor's own configuration
+(``signoff run signoff/varactor.toml``, extracted).
+
+The 1 kohm tuning-filter resistor, common to both sides, is now only about
+4.5 dB under the two gate resistors together instead of 12 dB. Its term is
+kept in the model as tuning_filter.
+
+1.30 Phase of the varactor bench
+--------------------------------
+
+The varactor bench formed its reference phase from ``set omega = 35.814156e9``,
+which a control variable keeps to six digits, so the phase error grew with
+time and moved part of the capacitive current into the in-phase component.
+The conductance read 4% high at 60 ns while the capacitance hardly moved. The
+phase is now a vector, ``2*pi*5.7e9*time``, and the conductance agrees at 20,
+30 and 60 ns.
+
+1.31 Varactor sized on the extracted netlist
+--------------------------------------------
+
+Magic extracts the varactor as one device per finger, which reads about 3 fF
+per side lower at the gate than the schematic's five-finger device, and the
+drawn wiring adds about 11 fF of fixed capacitance per side. The schematic
+(56 fF at vtune = 0, typical) is therefore no guide to the band plan (64 fF
+extracted), and the varactor was sized on the extracted netlist.
+
+1.32 Thermal noise of the poly resistors
+----------------------------------------
+
+The vbv filter's noise figure rests on ngspice's .noise of the kit's poly
+resistors. The deck ``benches/resistor_noise.sp`` runs a lone rhigh
+(0.48 Mohm) and a lone rppd (5 kohm), each fed from a current source, and
+reads their density at 1 MHz against 4kTR with R from each one's own operating
+point. With 10 mV across them the ratios are 0.9995 (rhigh) and 1.000 (rppd)
+at typical and at slow, so the kit's resistors do give 4kTR here. A flicker
+term shows only with DC current: 1.008 for rppd with 300 mV across it. rhigh
+therefore suits positions that carry no DC, such as the vbv filter. The deck
+runs at every corner in CI as a printed bench.
+
+1.33 vbv noise
+--------------
+
+The 5 kohm divider with 0.9 pF gave vbv the noise of 3.55 kohm at typical and
+3.90 kohm at slow (scratch deck), which reached both varactor gates at once.
+A low-pass with a small resistor cannot help, because above its corner the
+resistor's own noise remains. vbv now leaves the divider through rhigh of
+0.5 um by 18 um (0.316 Mohm at bcs and 85 C) into 20.7 pF of cap_cmim at bcs
+(17 units of 30 um, the largest that Magic's generator draws). Above its
+corner the noise falls as 1/(omega^2 R C^2), which gives 74 ohm at slow and
+185 ohm at slow_bcs (bias bench, ``vbv_noise_ohm``). A thin-oxide nMOS
+capacitor would be denser, but a 20 pF one leaks 48 nA at ss and 0.5 uA at ff
+at 85 C, which would drop 17 to 160 mV across the filter resistor, so
+cap_cmim was chosen. The bias block's own drop across the resistor is under
+1 uV (row vbv_leakage).
+
+1.34 Varactor gate leakage through the vbv filter
+-------------------------------------------------
+
+The varactor's thin-oxide gates tunnel. At vtune = 0 with no swing they draw
+up to 9 nA at ff and 85 C, which drops 2.4 mV across the vbv filter resistor
+at fast and 2.9 mV at ff and 85 C (bias bench, ``vbv_load_drop_mv``). Under a
+1.5 Vpp swing the gates push 3 to 4 nA back into vbv (scratch deck). The
+static shift moves the band by under 1 MHz. Because vbv settles with a time
+constant of about 11 us, the frequency also drifts by up to about 1 MHz over
+some 50 us after each start, which the oscillating benches are too short to
+see. The datasheet states it among the known limits.
+
 2. Known model limits
 =====================
 
