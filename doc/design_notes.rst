@@ -397,6 +397,30 @@ constant of about 11 us, the frequency also drifts by up to about 1 MHz over
 some 50 us after each start, which the oscillating benches are too short to
 see. The datasheet states it among the known limits.
 
+1.35 Tail noise through the pushing
+----------------------------------
+
+The model's pushing term (section 2) reads the frequency's slope against the
+tail current from two solves at plus and minus 2% of the tail. At typical the
+slope is about -100 MHz/mA (model -105.6, and -98.4 from a transistor run of
+the whole oscillator with 20 uA stepped into ct each way), while at slow it is
+only +6.7 to +10.7 MHz/mA. The tail's density at 1 MHz was 135 pA/sqrt(Hz)
+at typical (bias bench), 83% of it the flicker of the reference diode XM4 and
+16% that of its switch copy XM3, both mirrored 15 times, because the 0.3 kohm
+link into 5.4 pF did not filter at 1 MHz. That gave about -100 dBc/Hz at
+typical, over the -112 dBc/Hz that the budget allows. A larger reference
+device could not cut it, because a longer channel moves the tail current by 8
+to 11% (8u/0.52u gave -110.1 dBc/Hz for 50 MHz/mA at slow, scratch runs). vbp
+is now filtered by its parts as vbv is: XR1 is 0.48 Mohm of rhigh into the
+existing 5.4 pF, and the kick capacitor XC3 went from 75 fF to 30 fF to match
+the new source impedance. The tail's density fell to 42.4 pA/sqrt(Hz) at
+typical and 38.9 at slow, where the reference's share is 2 to 6% and the
+core's own tail devices now dominate. The tail still reaches 90% of its
+current 0.12 to 0.22 ns after enable (bias bench, every corner), and comes
+within 1% of it from 0.3 ns on, but the last 0.5 to 0.8% settles with the
+filter's time constant of about 2.6 us. The next stage, which switches tail
+segments on vbp, must allow for that recovery.
+
 2. Known model limits
 =====================
 

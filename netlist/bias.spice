@@ -10,12 +10,15 @@ XM2 en_n en vss vss sg13_lv_nmos w=4u l=0.13u ng=1        ; balances XM1
 * reference diode
 XM3 rs   vss  vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1    ; one finger of the core switch, always on
 XM4 iref iref rs  vdd sg13_lv_pmos w=4u   l=0.26u ng=1    ; one tail unit
-XR1 iref vbp vss rppd w=2u l=2u b=0                       ; 0.3 kohm link from the diode to the vbp pin
-XC1 vbp vdd  cap_cmim w=60u l=60u                         ; 5.4 pF holds vbp and filters diode noise
+* The diode's flicker noise, mirrored 15 times, reaches the phase through
+* the pushing, so vbp is filtered by its parts as vbv is. A kick on vbp now
+* recovers through XR1 with a time constant of about 2.6 us.
+XR1 iref vbp vss rhigh w=0.5u l=18u b=7                   ; 0.48 Mohm typical, carries no DC
+XC1 vbp vdd  cap_cmim w=60u l=60u                         ; 5.4 pF, with XR1 a 60 kHz corner
 * At enable the tail source and ct rise and pull vbp up through the tail's
 * Cgs and Cgd. XC3 returns about the same charge from the falling en_n, so the
 * tail reaches its current within a fraction of a nanosecond at every corner.
-XC3 vbp en_n cap_cmim w=7u  l=7u                          ; 75 fF, matched to the tail kick
+XC3 vbp en_n cap_cmim w=4.4u l=4.4u                       ; 30 fF, matched to the tail kick
 
 * buffer sink reference
 XM5 ns  en_n vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1     ; switch copy, cuts the branch when off
