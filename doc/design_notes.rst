@@ -400,7 +400,7 @@ see. The datasheet states it among the known limits.
 1.35 Tail noise through the pushing
 ----------------------------------
 
-The model's pushing term (section 2) reads the frequency's slope against the
+The model's pushing term reads the frequency's slope against the
 tail current from two solves at plus and minus 2% of the tail. At typical the
 slope is about -100 MHz/mA (model -105.6, and -98.4 from a transistor run of
 the whole oscillator with 20 uA stepped into ct each way), while at slow it is
