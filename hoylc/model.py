@@ -7,24 +7,45 @@ Run as the command bench ``model`` of ``signoff/hoylc.toml``, from the
 project's root, with the corner in SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_TOPMETAL2_SHEET:
 
-    python3 -m hoylc.model [--code 4] [--tune 0.5] [--dir FOLDER]
+    python3 -m hoylc.model [--code 4] [--tune 0.5] [--jobs 3] [--dir FOLDER]
 
 Each tank block (core, band bank at the code, varactor at vtune, buffer
-input, top-level tank wiring) is driven differentially at the model's own
-frequency f and amplitude A, and its admittance at the fundamental is
-Y_k = I1 / V1 = G_k + j 2 pi f C_k. The coil enters through its own two-port
-Y at the corner's temperature and TopMetal2 sheet resistance.
+input, top-level tank wiring) is driven differentially at frequency f and
+differential peak A, with the centre tap left to the tail, and its admittance
+at the fundamental is Y_k(A) = I1 / V1 = G_k(A) + j 2 pi f C_k(A). The coil
+enters through its own two-port Y at the corner's temperature and TopMetal2
+sheet resistance.
 
-    frequency     f0 solves Im[Y_coil(f) + sum_k (G_k + j 2 pi f C_k)] = 0
-    loss          G_p = Re[Y_coil(f0)] + sum of G_k over the passive blocks,
+    conductance   G_T(A) = Re[Y_coil(f)] + sum_k G_k(A), the core's included
+    amplitude     A solves G_T(A) = 0, linear between the two driven
+                  amplitudes that bracket the zero
+    frequency     f0 solves Im[Y_coil(f) + sum_k (G_k(A) + j 2 pi f C_k(A))] = 0
+    loss          G_p = Re[Y_coil(f0)] + sum of G_k(A) over the passive blocks,
                   R_p = 1 / G_p
-    amplitude     A = min((2 / pi) I_tail R_p, 2 V_ct), current or voltage limited
     loaded Q      Q_L = (2 pi f0 / (2 G_p)) dB/domega
     signal power  P_s = A^2 / (2 R_p)
     noise factor  F = 1 + R_p / (4 k T) [S_pair(f0) + S_tail(2 f0) / pi^2]
     Leeson        L_core(df) = (2 F k T / P_s) [1 + (f0 / (2 Q_L df))^2]
     tuning path   L_i(df) = K_v^2 S_i(df) / (2 df^2)
-    total         L(df) = L_core(df) + sum_i L_i(df)
+    pushing       K_I = (f0(+2%) - f0(-2%)) / (0.04 I_tail)
+                  L_push(df) = K_I^2 S_I(df) / (2 df^2)
+    total         L(df) = L_core(df) + sum_i L_i(df) + L_push(df)
+
+Each pass drives the tank at three amplitudes and at the frequency found by
+the pass before. The first pass drives the start guesses, and later ones A and
+A (1 +- 5%) around the last answer. Where no pair of amplitudes brackets the
+zero of G_T, the pass steps outwards, at most four times. The passes stop when
+one agrees with the pass before within 2e-4 in frequency and 1% in amplitude,
+and the model fails when six passes do not agree. The current-limited swing
+(2 / pi) I_tail R_p and the voltage-limited swing 2 V_ct are printed as
+cross-checks only.
+
+The pushing comes from two more solves, with a direct current of 2% of the
+tail current added to or drawn from the centre tap. Both drive the amplitudes
+A and A (1 +- 5%) of the nominal solution at every pass, so that the two ends
+share one interpolation, and they start at its frequency. S_I is the
+short-circuit noise current of the tail into the centre tap, from .noise of
+the bias block and the core together, flicker included.
 
 S_pair is the differential short-circuit noise current density of the
 cross-coupled pair at its bias point and S_tail that of the tail into the
@@ -35,9 +56,14 @@ tuning-path densities S_i are those of the varactor's gate-source voltage,
 averaged over the two sides, from .noise of the varactor and bias; K_v is the
 model's own tuning slope.
 
+The independent decks (the amplitudes of one pass, the pushing solves, the
+tuning ends, the noise decks and the two reference transients) run at most
+three at a time, each ngspice on one thread.
+
 Note that this phase noise is an estimate built from .noise, because ngspice
-has no periodic noise analysis. Flicker noise of the core, AM-to-PM
-conversion and the Groszkowski shift are left out.
+has no periodic noise analysis. Flicker noise reaches it only through the
+pushing, so the pair's own flicker, the AM-to-PM conversion of the varactor
+and the Groszkowski shift are left out.
 """
 
 import argparse
@@ -47,6 +73,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -67,30 +94,38 @@ COIL = ROOT / "netlist" / "inductor.spice"
 DRIVE = ROOT / "benches" / "drive.inc"
 
 # Iteration of frequency and amplitude
-START_FREQUENCY = 5.7e9
-START_AMPLITUDE = 0.6               # differential peak, V
-ITERATIONS = 5
-FREQUENCY_AGREEMENT = 2e-4          # relative, between successive passes
-AMPLITUDE_AGREEMENT = 0.01          # relative, between successive passes
+START_FREQUENCY     = 5.7e9
+START_AMPLITUDES    = (0.35, 0.55, 0.85)    # differential peaks of the first pass, V
+SPREAD              = 0.05                  # later passes drive at A (1 - s), A and A (1 + s)
+EXTENSIONS          = 4                     # outward steps a pass may take to bracket the zero
+PASSES              = 6
+FREQUENCY_AGREEMENT = 2e-4                  # relative, between successive passes
+AMPLITUDE_AGREEMENT = 0.01                  # relative, between successive passes
+
+# Pushing
+PUSH = 0.02                                 # tail current moved by this fraction either way
 
 # Driven block transients
-CYCLES = 20                         # fundamental taken over this many cycles
-BLOCK_STEP = 1e-12
-TANK_SETTLE_NS = 60                 # the varactor and buffer gates settle with about 16 ns
-TANK_COARSE = 4e-12                 # step limit before the window
-TUNE_STEP = 0.05                    # vtune step for the tuning slope, V
+CYCLES         = 20                         # fundamental taken over this many cycles
+BLOCK_STEP     = 1e-12
+TANK_SETTLE_NS = 60                         # the varactor and buffer gates settle with about 16 ns
+TANK_COARSE    = 4e-12                      # step limit before the window
+TUNE_STEP      = 0.05                       # vtune step for the tuning slope, V
 
 # Reference transient of the whole oscillator
-REFERENCE_COARSE = 4e-12            # step limit before the window
-REFERENCE_STEP = 1e-12              # step limit in the window
-REFERENCE_START_NS = 80.0
-REFERENCE_WINDOW_NS = 6.0
-REFERENCE_SETTLED_HZ = 1e6          # the two halves of the window must agree
-REFERENCE_CODE = 4                 # band code and vtune / vdd of the specification's rows
-REFERENCE_TUNE = 0.5
+REFERENCE_COARSE     = 4e-12                # step limit before the window
+REFERENCE_STEP       = 1e-12                # step limit in the window
+REFERENCE_START_NS   = 80.0                 # the varactor gates settle with about 16 ns
+REFERENCE_WINDOW_NS  = 6.0
+REFERENCE_SETTLED_HZ = 1e6                  # the two halves of the window must agree
+REFERENCE_CODE       = 4                    # band code and vtune / vdd of the specification's rows
+REFERENCE_TUNE       = 0.5
 
-# Noise sweep of the tuning path
-NOISE_OFFSETS = (1e4, 1e8, 10)      # start, stop, points a decade
+# Noise sweeps at low offsets
+NOISE_OFFSETS = (1e4, 1e8, 10)              # start, stop, points a decade
+
+# Parallel runs
+JOBS = 3                                    # ngspice runs at once
 
 
 class SimulationError(Exception):
@@ -144,6 +179,11 @@ def loss_conductance(frequency, coil, passive):
     return float(np.real(coil(frequency))) + sum(block.conductance for block in passive)
 
 
+def total_conductance(frequency, coil, blocks):
+    """G_T: the coil's conductance plus every block's, the core's included."""
+    return loss_conductance(frequency, coil, blocks)
+
+
 def loaded_q(frequency, coil, blocks, conductance, relative_step=1e-4):
     """Q_L = omega0 / (2 G_p) dB/domega, from the tank's own susceptance slope."""
     step = frequency * relative_step
@@ -151,6 +191,59 @@ def loaded_q(frequency, coil, blocks, conductance, relative_step=1e-4):
     lower = np.imag(tank_admittance(frequency - step, coil, blocks))
     slope = (upper - lower) / (2 * 2 * math.pi * step)
     return float(2 * math.pi * frequency * slope / (2 * conductance))
+
+
+def _checked_pairs(amplitudes, conductances):
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    conductances = np.asarray(conductances, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.shape != conductances.shape:
+        raise MeasureError("amplitudes and conductances do not pair up")
+    if len(amplitudes) < 2:
+        raise MeasureError("fewer than two driven amplitudes")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(conductances))):
+        raise MeasureError("a driven amplitude or its conductance is not a finite number")
+    if np.any(amplitudes <= 0) or np.any(np.diff(amplitudes) <= 0):
+        raise MeasureError("driven amplitudes must be positive and rising")
+    return amplitudes, conductances
+
+
+def bracket(amplitudes, conductances):
+    """(low, high, weight) of the first pair where G_T rises through zero, or None.
+
+    The amplitudes must rise, and the zero lies at
+    A[low] + weight (A[high] - A[low]).
+    """
+    amplitudes, conductances = _checked_pairs(amplitudes, conductances)
+    for low in range(len(amplitudes) - 1):
+        below, above = conductances[low], conductances[low + 1]
+        if below <= 0 < above:
+            return low, low + 1, float(-below / (above - below))
+    return None
+
+
+def outward(amplitudes, conductances, attempt):
+    """The next amplitude to drive when no pair brackets the zero.
+
+    A core with gain to spare at every amplitude asks for a larger one, a core
+    short of gain at every amplitude for a smaller one. The step grows with
+    each attempt: 10%, 20%, 40% and so on.
+    """
+    amplitudes, conductances = _checked_pairs(amplitudes, conductances)
+    ratio = 1 + 2 * SPREAD * 2**attempt
+    if np.all(conductances <= 0):
+        return float(amplitudes[-1] * ratio)
+    if np.all(conductances > 0):
+        return float(amplitudes[0] / ratio)
+    raise MeasureError("the total conductance falls through zero as the amplitude rises")
+
+
+def pushing_slope(low, high, tail_current, step=PUSH):
+    """K_I in Hz/A, from the frequencies with the tail moved by -step and +step of itself."""
+    if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
+        raise MeasureError("a pushed frequency is not a positive number")
+    if not tail_current > 0 or not step > 0:
+        raise MeasureError("the tail current and its step must be positive")
+    return (high - low) / (2 * step * tail_current)
 
 
 def current_limited_amplitude(tail_current, resistance):
@@ -235,6 +328,31 @@ class Block:
     name: str
     capacitance: float
     conductance: float
+
+
+@dataclass
+class Point:
+    """The loaded tank driven at one amplitude."""
+    amplitude: float
+    blocks: list
+    tail_current: float
+    centre_tap: float
+
+
+def interpolate(low, high, weight):
+    """The point a fraction weight of the way from low to high, every reading taken linearly."""
+    names = [block.name for block in low.blocks]
+    if names != [block.name for block in high.blocks]:
+        raise MeasureError("the two driven amplitudes hold different blocks")
+
+    def between(first, second):
+        return first + weight * (second - first)
+
+    blocks = [Block(first.name, between(first.capacitance, second.capacitance),
+                    between(first.conductance, second.conductance))
+              for first, second in zip(low.blocks, high.blocks)]
+    return Point(between(low.amplitude, high.amplitude), blocks,
+                 between(low.tail_current, high.tail_current), between(low.centre_tap, high.centre_tap))
 
 
 def block_admittances(table, frequency, blocks):
@@ -466,8 +584,11 @@ def step_limit(start, step):
                       "rstepper stepper 0 1meg"])
 
 
-def run_tank(corner, frequency, peak, code, tune, tag="tank"):
-    """Drive the loaded tank without its coil; each block's admittance and the tail readings."""
+def run_tank(corner, frequency, peak, code, tune, push=0.0, tag="tank"):
+    """Drive the loaded tank without its coil; each block's admittance and the tail readings.
+
+    push is a direct current into the centre tap, beside the tail's own.
+    """
     fixture, blocks = tank_fixture()
     settle = TANK_SETTLE_NS * 1e-9
     saved = settle - 0.05e-9
@@ -480,6 +601,7 @@ def run_tank(corner, frequency, peak, code, tune, tag="tank"):
         "coutn outn 0 40f",
         fixture,
         drive(frequency, peak),
+        *([f"ipush 0 ct dc {push:.6g}"] if push else []),
         step_limit(saved, BLOCK_STEP),
         ".option method=trap"])
     sensed = " ".join(f"i(vsense_{block}_{side})" for block in blocks for side in "pn")
@@ -492,7 +614,8 @@ def run_tank(corner, frequency, peak, code, tune, tag="tank"):
     path, = simulate(corner, tag, body, control, [output])
     try:
         table = _renamed(read_table(path))
-        return block_admittances(table, frequency, blocks), tail_readings(table, frequency)
+        tail_current, centre_tap = tail_readings(table, frequency)
+        return Point(peak, block_admittances(table, frequency, blocks), tail_current, centre_tap)
     except MeasureError as error:
         raise SimulationError(f"{tag}: {error}") from None
 
@@ -503,7 +626,12 @@ def _renamed(table):
 
 
 def core_noise(corner, frequency):
-    """Pair and tail noise current densities (A^2/Hz) at the core's bias point."""
+    """Noise current densities (A^2/Hz) of the core at its bias point, the bias block feeding it.
+
+    Returns S_pair at f0, S_tail at 2 f0, and the low offsets with S_I, the
+    tail's density there.
+    """
+    start, stop, points = NOISE_OFFSETS
     body = "\n".join([
         bias_fixture(),
         "xcore vdd 0 vbp en_n ct tankp tankn vco_core",
@@ -521,12 +649,17 @@ def core_noise(corner, frequency):
         "setplot const",
         f"noise v(tail) iprobe lin 14 {0.9 * frequency:.9g} {2.2 * frequency:.9g}",
         "setplot noise3",
-        "wrdata noise_tail.txt onoise_spectrum"])
-    pair_path, tail_path = simulate(corner, "noise_core", body, control,
-                                    ["noise_pair.txt", "noise_tail.txt"])
+        "wrdata noise_tail.txt onoise_spectrum",
+        "setplot const",
+        f"noise v(tail) iprobe dec {points} {start:g} {stop:g}",
+        "setplot noise5",
+        "wrdata noise_tail_low.txt onoise_spectrum"])
+    pair_path, tail_path, low_path = simulate(corner, "noise_core", body, control,
+                                              ["noise_pair.txt", "noise_tail.txt", "noise_tail_low.txt"])
     pair_f, pair_s = read_noise(pair_path)
     tail_f, tail_s = read_noise(tail_path)
-    return density_at(pair_f, pair_s, frequency), density_at(tail_f, tail_s, 2 * frequency)
+    low_f, low_s = read_noise(low_path)
+    return density_at(pair_f, pair_s, frequency), density_at(tail_f, tail_s, 2 * frequency), low_f, low_s
 
 
 def tuning_noise(corner, common, tune, vbv=None):
@@ -604,67 +737,159 @@ def reference(corner, step, tag, code, tune):
 
 
 # ---------------------------------------------------------------------------
-# The model at one corner
+# Amplitude and frequency
 # ---------------------------------------------------------------------------
 
 @dataclass
-class Solution:
-    """The model's operating point at one corner."""
-    coil: object
-    blocks: list
+class Pass:
+    """One pass of the solve: the tank driven at one frequency and several amplitudes."""
+    drive: float              # drive frequency
+    points: list              # driven amplitudes, rising
+    totals: list              # G_T at each
+    point: Point              # interpolated at the zero of G_T
     frequency: float
-    peak: float
-    limit: str
-    conductance: float
-    tail_current: float
-    centre_tap: float
+    conductance: float        # G_p
+
+    @property
+    def amplitude(self):
+        return self.point.amplitude
+
+    @property
+    def blocks(self):
+        return self.point.blocks
 
 
-def solve(corner, code, tune, log, start=(START_FREQUENCY, START_AMPLITUDE)):
-    """Frequency, amplitude and blocks, iterated until two passes agree."""
-    coil = lambda frequency: coil_admittance(frequency, corner.temperature, corner.sheet)  # noqa: E731
-    frequency, peak = start
-    for count in range(1, ITERATIONS + 1):
-        blocks, (tail_current, centre_tap) = run_tank(corner, frequency, peak, code, tune,
-                                                      tag=f"tank_pass{count}")
-        passive = [block for block in blocks if block.name != "core"]
-        new_frequency = oscillation_frequency(coil, blocks)
-        conductance = loss_conductance(new_frequency, coil, passive)
-        new_peak, limit = amplitude(tail_current, 1 / conductance, centre_tap)
-        log(f"pass {count}: {new_frequency / 1e9:.5f} GHz, {2 * new_peak * 1e3:.1f} mVpp "
-            f"({limit} limited), driven at {frequency / 1e9:.5f} GHz and {2 * peak * 1e3:.1f} mVpp")
-        settled = (abs(new_frequency / frequency - 1) < FREQUENCY_AGREEMENT
-                   and abs(new_peak / peak - 1) < AMPLITUDE_AGREEMENT)
-        frequency, peak = new_frequency, new_peak
-        if settled:
-            return Solution(coil, blocks, frequency, peak, limit, conductance, tail_current, centre_tap)
-    raise SimulationError(f"frequency and amplitude still moving after {ITERATIONS} passes")
+def amplitude_pass(measure, coil, frequency, amplitudes, tag):
+    """Amplitude where G_T crosses zero, and the frequency of the blocks there.
+
+    measure(frequency, amplitudes, tag) returns a Point for each amplitude.
+    """
+    points = sorted(measure(frequency, list(amplitudes), tag), key=lambda point: point.amplitude)
+    for attempt in range(EXTENSIONS + 1):
+        driven = [point.amplitude for point in points]
+        totals = [total_conductance(frequency, coil, point.blocks) for point in points]
+        found = bracket(driven, totals)
+        if found:
+            break
+        if attempt == EXTENSIONS:
+            readings = ", ".join(f"{total * 1e6:+.1f} uS at {2 * amplitude * 1e3:.0f} mVpp"
+                                 for amplitude, total in zip(driven, totals))
+            raise SimulationError(f"{tag}: G_T does not cross zero after {EXTENSIONS} outward steps ({readings})")
+        points += measure(frequency, [outward(driven, totals, attempt)], tag)
+        points.sort(key=lambda point: point.amplitude)
+
+    low, high, weight = found
+    point = interpolate(points[low], points[high], weight)
+    solved = oscillation_frequency(coil, point.blocks)
+    passive = [block for block in point.blocks if block.name != "core"]
+    return Pass(frequency, points, totals, point, solved, loss_conductance(solved, coil, passive))
 
 
-def tuning_slope(corner, solution, code, tune):
-    """K_v in Hz/V, from the tank driven at vtune +- TUNE_STEP."""
-    ends = []
-    for sign, tag in ((-1, "low"), (1, "high")):
-        blocks, _ = run_tank(corner, solution.frequency, solution.peak, code,
-                             tune + sign * TUNE_STEP / corner.vdd, tag=f"tank_tune_{tag}")
-        ends.append(oscillation_frequency(solution.coil, blocks))
-    return (ends[1] - ends[0]) / (2 * TUNE_STEP)
+def describe(label, result):
+    readings = ", ".join(f"{total * 1e6:+.1f} uS at {2 * point.amplitude * 1e3:.1f}"
+                         for point, total in zip(result.points, result.totals))
+    return (f"{label}: {result.frequency / 1e9:.5f} GHz, {2 * result.amplitude * 1e3:.1f} mVpp, "
+            f"driven at {result.drive / 1e9:.5f} GHz, G_T {readings} mVpp")
 
 
-def evaluate(corner, code, tune, with_reference=True, log=print):
+def solve(measure, coil, log, frequency=START_FREQUENCY, amplitudes=START_AMPLITUDES, label="pass"):
+    """Passes until one agrees with the pass before, in frequency and in amplitude."""
+    previous = None
+    for count in range(1, PASSES + 1):
+        result = amplitude_pass(measure, coil, frequency, amplitudes, f"{label}{count}")
+        log(describe(f"{label} {count}", result))
+        if previous and (abs(result.frequency / previous.frequency - 1) < FREQUENCY_AGREEMENT
+                         and abs(result.amplitude / previous.amplitude - 1) < AMPLITUDE_AGREEMENT):
+            return result
+        previous, frequency = result, result.frequency
+        amplitudes = [result.amplitude * (1 + SPREAD * side) for side in (-1, 0, 1)]
+    raise SimulationError(f"frequency and amplitude still moving after {PASSES} passes")
+
+
+def pushed(measure, coil, nominal, log, label):
+    """A solve with the tail moved, from the nominal solution.
+
+    Every pass drives the same amplitudes, around the nominal amplitude, so
+    the two ends of the pushing share one interpolation. The first pass drives
+    at the nominal frequency and stops there if it agrees with it, because the
+    amplitude is meant to move with the tail.
+    """
+    amplitudes = [nominal.amplitude * (1 + SPREAD * side) for side in (-1, 0, 1)]
+    frequency, previous = nominal.frequency, None
+    for count in range(1, PASSES + 1):
+        result = amplitude_pass(measure, coil, frequency, amplitudes, f"{label}{count}")
+        log(describe(f"{label} {count}", result))
+        if abs(result.frequency / frequency - 1) < FREQUENCY_AGREEMENT and (
+                previous is None or abs(result.amplitude / previous.amplitude - 1) < AMPLITUDE_AGREEMENT):
+            return result
+        previous, frequency = result, result.frequency
+    raise SimulationError(f"{label}: frequency and amplitude still moving after {PASSES} passes")
+
+
+# ---------------------------------------------------------------------------
+# The model at one corner
+# ---------------------------------------------------------------------------
+
+def tank_runs(corner, code, tune, decks, push=0.0, prefix="tank"):
+    """measure() of the solve: one tank deck a driven amplitude, run in the pool."""
+    counts = {}
+
+    def measure(frequency, amplitudes, tag):
+        first = counts.get(tag, 0)
+        counts[tag] = first + len(amplitudes)
+        runs = [decks.submit(run_tank, corner, frequency, peak, code, tune, push, f"{prefix}_{tag}_{first + index}")
+                for index, peak in enumerate(amplitudes, start=1)]
+        return [run.result() for run in runs]
+    return measure
+
+
+def evaluate(corner, code, tune, with_reference=True, log=print, jobs=JOBS):
     corner.folder.mkdir(parents=True, exist_ok=True)
     spiceinit(corner.folder)
     temperature = corner.temperature
+    coil = lambda frequency: coil_admittance(frequency, corner.temperature, corner.sheet)  # noqa: E731
 
-    solution = solve(corner, code, tune, log)
-    frequency, peak, blocks = solution.frequency, solution.peak, solution.blocks
+    # Deck runs never wait on each other, so they take their own pool; the
+    # pushing solves wait on theirs from a second pool.
+    decks = ThreadPoolExecutor(max_workers=jobs)
+    solves = ThreadPoolExecutor(max_workers=2)
+    try:
+        solution = solve(tank_runs(corner, code, tune, decks), coil, log)
+        frequency, peak, blocks = solution.frequency, solution.amplitude, solution.blocks
+        tail_current, centre_tap = solution.point.tail_current, solution.point.centre_tap
+
+        # independent decks, longest first
+        references = {}
+        if with_reference:
+            references = {tag: decks.submit(reference, corner, step, tag, code, tune)
+                          for tag, step in (("half_step", REFERENCE_STEP / 2), ("step", REFERENCE_STEP))}
+        pushes = [solves.submit(pushed, tank_runs(corner, code, tune, decks, sign * PUSH * tail_current, "tank"),
+                                coil, solution, log, f"push_{name}")
+                  for sign, name in ((-1, "down"), (1, "up"))]
+        ends = [decks.submit(run_tank, corner, frequency, peak, code, tune + sign * TUNE_STEP / corner.vdd,
+                             0.0, f"tank_tune_{name}")
+                for sign, name in ((-1, "low"), (1, "high"))]
+        core = decks.submit(core_noise, corner, frequency)
+        level, offsets, mean_bias, half_bias = decks.submit(tuning_noise, corner, centre_tap, tune).result()
+        _, offsets_ideal, mean_ideal, half_ideal = decks.submit(tuning_noise, corner, centre_tap, tune,
+                                                                vbv=level).result()
+        pair_density, tail_density, tail_offsets, tail_low = core.result()
+        low, high = (oscillation_frequency(coil, end.result().blocks) for end in ends)
+        down, up = (push.result() for push in pushes)
+        references = {tag: run.result() for tag, run in references.items()}
+    finally:
+        solves.shutdown(cancel_futures=True)
+        decks.shutdown(cancel_futures=True)
+
     resistance = 1 / solution.conductance
-    quality = loaded_q(frequency, solution.coil, blocks, solution.conductance)
+    quality = loaded_q(frequency, coil, blocks, solution.conductance)
     power = signal_power(peak, resistance)
-    slope = tuning_slope(corner, solution, code, tune)
+    slope = (high - low) / (2 * TUNE_STEP)
+    by_current = current_limited_amplitude(tail_current, resistance)
+    by_voltage = voltage_limited_amplitude(centre_tap)
+    _, limit = amplitude(tail_current, resistance, centre_tap)
 
     # core noise
-    pair_density, tail_density = core_noise(corner, frequency)
     shares = noise_factor_terms(pair_density, tail_density, resistance, temperature)
     factor = 1 + sum(shares.values())
     terms = {"tank": 1.0, **shares}
@@ -672,10 +897,9 @@ def evaluate(corner, code, tune, with_reference=True, log=print):
                      for name, value in terms.items()}
 
     # tuning-path noise
-    level, offsets, mean_bias, half_bias = tuning_noise(corner, solution.centre_tap, tune)
-    _, offsets_ideal, mean_ideal, half_ideal = tuning_noise(corner, solution.centre_tap, tune, vbv=level)
-    if len(offsets_ideal) != len(offsets):
-        raise SimulationError("the tuning-noise sweeps differ in length")
+    if len(offsets_ideal) != len(offsets) or len(tail_offsets) != len(offsets) \
+            or np.any(np.abs(tail_offsets / offsets - 1) > 1e-9):
+        raise SimulationError("the low-offset noise sweeps differ")
     paths = {
         "varactor_gates": half_bias,
         "vbv": np.clip(mean_bias - mean_ideal, 0, None),
@@ -685,20 +909,30 @@ def evaluate(corner, code, tune, with_reference=True, log=print):
     for name, density in paths.items():
         contributions[name] = frequency_noise(density_at(offsets, density, OFFSET_HZ), slope, OFFSET_HZ)
 
+    # pushing
+    pushing = pushing_slope(down.frequency, up.frequency, tail_current)
+    tail_noise = density_at(offsets, tail_low, OFFSET_HZ)
+    curves["pushing"] = frequency_noise(tail_low, pushing, offsets)
+    contributions["pushing"] = frequency_noise(tail_noise, pushing, OFFSET_HZ)
+
     total = sum(contributions.values())
     noise_dbc = decibels(total)
-    core_power = solution.tail_current * corner.vdd
+    core_power = tail_current * corner.vdd
 
     figures = {
         "freq_ghz": frequency / 1e9,
         "amplitude_mvpp": 2 * peak * 1e3,
+        "current_limit_mvpp": 2 * by_current * 1e3,
+        "voltage_limit_mvpp": 2 * by_voltage * 1e3,
         "rp_ohm": resistance,
         "q_loaded": quality,
-        "tail_ma": solution.tail_current * 1e3,
+        "tail_ma": tail_current * 1e3,
         "excess_gain": -next(block.conductance for block in blocks if block.name == "core") / solution.conductance,
         "signal_power_mw": power * 1e3,
         "noise_factor_db": decibels(factor),
         "tuning_slope_mhz_per_v": slope / 1e6,
+        "pushing_mhz_per_ma": pushing / 1e9,
+        "tail_noise_1mhz_pa": math.sqrt(tail_noise) * 1e12,
         "pn_1mhz_dbc": noise_dbc,
     }
     for block in blocks:
@@ -724,15 +958,15 @@ def evaluate(corner, code, tune, with_reference=True, log=print):
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     notes = [f"band code {code}, vtune at {tune:g} of vdd",
-             f"amplitude is {solution.limit} limited",
+             f"amplitude from the core's describing function, {limit} limited by the cross-checks",
              f"largest phase-noise contribution: {dominant(contributions)}",
              "phase noise is an estimate built from .noise, because ngspice has no periodic noise analysis"]
 
     if with_reference:
-        reference_hz, reference_swing = reference(corner, REFERENCE_STEP, "step", code, tune)
-        halved_hz, _ = reference(corner, REFERENCE_STEP / 2, "half_step", code, tune)
+        (reference_hz, reference_swing), (halved_hz, _) = references["step"], references["half_step"]
         figures["ref_freq_ghz"] = reference_hz / 1e9
         figures["ref_swing_mvpp"] = reference_swing * 1e3
+        figures["amplitude_error_pct"] = abs(2 * peak / reference_swing - 1) * 100
         figures["freq_error_pct"] = abs(frequency / reference_hz - 1) * 100
         figures["step_shift_pct"] = abs(halved_hz / reference_hz - 1) * 100
     return figures, notes
@@ -749,6 +983,16 @@ def band_code(text):
     return int(value)
 
 
+def job_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"job count {text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"job count {text!r} is under 1")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoylc.model", description=__doc__.split("\n")[0])
     parser.add_argument("--code", type=band_code, default=os.environ.get("SIGNOFF_CODE", str(REFERENCE_CODE)),
@@ -756,6 +1000,8 @@ def main(argv=None):
     parser.add_argument("--tune", type=float, default=os.environ.get("SIGNOFF_TUNE", str(REFERENCE_TUNE)),
                         help="vtune as a fraction of vdd (default: SIGNOFF_TUNE, else 0.5)")
     parser.add_argument("--dir", help="work folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--jobs", type=job_count, default=os.environ.get("MODEL_JOBS", str(JOBS)),
+                        help=f"ngspice runs at once (default: MODEL_JOBS, else {JOBS})")
     parser.add_argument("--no-reference", action="store_true", help="skip the transistor transient")
     arguments = parser.parse_args(argv)
 
@@ -763,7 +1009,7 @@ def main(argv=None):
         corner = Corner.from_environment(arguments.dir)
         figures, notes = evaluate(corner, arguments.code, arguments.tune,
                                   with_reference=not arguments.no_reference,
-                                  log=lambda line: print(line, flush=True))
+                                  log=lambda line: print(line, flush=True), jobs=arguments.jobs)
     except (SimulationError, MeasureError) as error:
         print(f"Error: model: {error}", file=sys.stderr)
         print(f"Error: model: {error}")

@@ -100,6 +100,178 @@ def test_signal_power():
 
 
 # ---------------------------------------------------------------------------
+# Amplitude from the describing function
+# ---------------------------------------------------------------------------
+
+CUBIC_G1, CUBIC_G3 = 3e-3, 8e-3           # i = -g1 v + g3 v^3, A/V and A/V^3
+CUBIC_LOSS = 1.2e-3                       # G_L, S
+CUBIC_L, CUBIC_C = 3e-9, 0.26e-12
+
+
+def cubic_amplitude(g1=CUBIC_G1, g3=CUBIC_G3, loss=CUBIC_LOSS):
+    # the fundamental of g3 A^3 sin^3 is (3 / 4) g3 A^3, so -g1 + (3 / 4) g3 A^2 + G_L = 0
+    return math.sqrt(4 * (g1 - loss) / (3 * g3))
+
+
+def lossy_coil(loss=CUBIC_LOSS, inductance=CUBIC_L):
+    return lambda frequency: loss + 1 / (2j * math.pi * frequency * inductance)
+
+
+def cubic_measure(g1=CUBIC_G1, g3=CUBIC_G3, capacitance=CUBIC_C, calls=None):
+    """measure() of the solve, reading a cubic core from its synthetic waveforms."""
+    def measure(frequency, amplitudes, tag):
+        if calls is not None:
+            calls.append((tag, list(amplitudes)))
+        points = []
+        for peak in amplitudes:
+            time = uneven_time(40 / frequency, 20000)
+            omega = 2 * math.pi * frequency
+            voltage = peak * np.sin(omega * time)
+            current = (-(g1(tag) if callable(g1) else g1) * voltage + g3 * voltage**3
+                       + capacitance * peak * omega * np.cos(omega * time))
+            table = {"time": time, "tankp": 0.5 + voltage / 2, "tankn": 0.5 - voltage / 2,
+                     "i(vsense_core_p)": current, "i(vsense_core_n)": -current}
+            points.append(model.Point(peak, model.block_admittances(table, frequency, ["core"]), 1e-3, 0.5))
+        return points
+    return measure
+
+
+def test_cubic_core_reaches_its_describing_function_amplitude():
+    lines = []
+    found = model.solve(cubic_measure(), lossy_coil(), lines.append)
+    assert cubic_amplitude() == pytest.approx(0.547723, rel=1e-6)
+    assert found.amplitude == pytest.approx(cubic_amplitude(), rel=3e-3)
+    assert found.frequency == pytest.approx(1 / (2 * math.pi * math.sqrt(CUBIC_L * CUBIC_C)), rel=1e-4)
+    assert found.conductance == pytest.approx(CUBIC_LOSS, rel=1e-9)
+    assert 2 <= len(lines) <= model.PASSES
+    assert lines[0].startswith("pass 1: ")
+
+
+@pytest.mark.parametrize("g3", [CUBIC_G3 / 2, CUBIC_G3 * 2])
+def test_cubic_amplitude_follows_the_law(g3):
+    found = model.solve(cubic_measure(g3=g3), lossy_coil(), lambda line: None)
+    assert found.amplitude == pytest.approx(cubic_amplitude(g3=g3), rel=3e-3)
+
+
+def test_amplitude_bracket_is_extended_outwards():
+    calls = []
+    found = model.solve(cubic_measure(calls=calls), lossy_coil(), lambda line: None,
+                        amplitudes=(0.1, 0.15, 0.2))
+    assert found.amplitude == pytest.approx(cubic_amplitude(), rel=3e-3)
+    assert [amplitudes for tag, amplitudes in calls if tag == "pass1"][1:] == [
+        [pytest.approx(0.22)], [pytest.approx(0.264)], [pytest.approx(0.3696)], [pytest.approx(0.66528)]]
+
+
+def test_core_short_of_gain_fails():
+    # g1 under the loss: G_T is positive at every amplitude
+    with pytest.raises(model.SimulationError, match="does not cross zero after 4 outward steps"):
+        model.solve(cubic_measure(g1=1e-3), lossy_coil(), lambda line: None)
+
+
+def test_passes_that_never_agree_fail_with_each_pass_printed():
+    # a core whose gain swaps between two values from one pass to the next
+    def swapping(tag):
+        return 3e-3 if int(tag.removeprefix("pass")) % 2 else 4e-3
+    lines = []
+    with pytest.raises(model.SimulationError, match=f"still moving after {model.PASSES} passes"):
+        model.solve(cubic_measure(g1=swapping), lossy_coil(), lines.append)
+    assert [line.split(":")[0] for line in lines] == [f"pass {count}" for count in range(1, model.PASSES + 1)]
+
+
+def test_bracket_of_a_rising_conductance():
+    low, high, weight = model.bracket([0.4, 0.5, 0.6], [-2e-4, -1e-4, 3e-4])
+    assert (low, high) == (1, 2)
+    assert 0.5 + weight * 0.1 == pytest.approx(0.525)
+    assert model.bracket([0.4, 0.5], [-2e-4, -1e-4]) is None
+
+
+@pytest.mark.parametrize("conductances, expected", [([-2e-4, -1e-4, -5e-5], 0.66), ([1e-4, 2e-4, 3e-4], 0.4 / 1.1)])
+def test_outward_step_follows_the_sign(conductances, expected):
+    assert model.outward([0.4, 0.5, 0.6], conductances, 0) == pytest.approx(expected)
+
+
+def test_falling_conductance_fails():
+    with pytest.raises(MeasureError, match="falls through zero"):
+        model.outward([0.4, 0.5, 0.6], [1e-4, -1e-4, -2e-4], 0)
+
+
+@pytest.mark.parametrize("amplitudes, conductances, message", [
+    ([0.5], [1e-4], "fewer than two"),
+    ([0.4, 0.5], [1e-4], "do not pair up"),
+    ([0.4, 0.5], [float("nan"), 1e-4], "not a finite number"),
+    ([0.5, 0.4], [-1e-4, 1e-4], "positive and rising"),
+    ([0.4, 0.4], [-1e-4, 1e-4], "positive and rising"),
+])
+def test_missing_or_garbled_amplitude_readings_fail(amplitudes, conductances, message):
+    with pytest.raises(MeasureError, match=message):
+        model.bracket(amplitudes, conductances)
+
+
+def test_interpolated_point_and_mismatched_blocks():
+    low = model.Point(0.5, [model.Block("core", 60e-15, -2e-3)], 0.8e-3, 0.45)
+    high = model.Point(0.6, [model.Block("core", 70e-15, -1e-3)], 1.0e-3, 0.55)
+    middle = model.interpolate(low, high, 0.25)
+    assert middle.amplitude == pytest.approx(0.525)
+    assert middle.blocks[0].capacitance == pytest.approx(62.5e-15)
+    assert middle.blocks[0].conductance == pytest.approx(-1.75e-3)
+    assert middle.tail_current == pytest.approx(0.85e-3)
+    assert middle.centre_tap == pytest.approx(0.475)
+    with pytest.raises(MeasureError, match="different blocks"):
+        model.interpolate(low, model.Point(0.6, [model.Block("bank", 1e-13, 1e-4)], 1e-3, 0.5), 0.5)
+
+
+# ---------------------------------------------------------------------------
+# Pushing
+# ---------------------------------------------------------------------------
+
+def test_pushing_slope_worked_by_hand():
+    # 80 kHz across a 2 x 2% step of 0.8 mA (32 uA) is 2.5 MHz/mA
+    slope = model.pushing_slope(5.6e9 - 40e3, 5.6e9 + 40e3, 0.8e-3)
+    assert slope / 1e9 == pytest.approx(2.5)
+    assert model.pushing_slope(5.6e9 + 40e3, 5.6e9 - 40e3, 0.8e-3) / 1e9 == pytest.approx(-2.5)
+
+
+def test_pushing_noise_of_a_white_density_worked_by_hand():
+    # 2.5 MHz/mA and 10 pA/rtHz: (2.5e9)^2 1e-22 / (2 (1 MHz)^2) = 3.125e-16, -155.051 dBc/Hz
+    value = model.frequency_noise(1e-22, 2.5e9, 1e6)
+    assert value == pytest.approx(3.125e-16)
+    assert model.decibels(value) == pytest.approx(-155.0515, abs=1e-4)
+    near, far = model.frequency_noise(1e-22, 2.5e9, np.array([1e5, 1e6]))
+    assert model.decibels(near) - model.decibels(far) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("low, high, current", [
+    (float("nan"), 5.6e9, 1e-3), (5.6e9, 0.0, 1e-3), (5.6e9, 5.6e9, 0.0), (5.6e9, 5.6e9, float("nan"))])
+def test_garbled_pushing_inputs_fail(low, high, current):
+    with pytest.raises(MeasureError):
+        model.pushing_slope(low, high, current)
+
+
+def test_pushing_solves_give_the_slope_of_a_known_capacitance_shift():
+    # The tail moves the core's C by 0.1% for each 1% of current, so f0 moves
+    # by -0.05% a percent and K_I = -0.05 f0 / I, -285 GHz/A at 1 mA. The
+    # shift is over the frequency agreement, so each end takes a second pass.
+    nominal = model.solve(cubic_measure(), lossy_coil(), lambda line: None)
+    lines = []
+    ends = [model.pushed(cubic_measure(capacitance=CUBIC_C * (1 + 0.1 * side * model.PUSH)), lossy_coil(),
+                         nominal, lines.append, f"push {side:+d}") for side in (-1, 1)]
+    slope = model.pushing_slope(ends[0].frequency, ends[1].frequency, 1e-3)
+    assert slope == pytest.approx(-0.05 * nominal.frequency / 1e-3, rel=1e-3)
+    assert [end.amplitude for end in ends] == [pytest.approx(nominal.amplitude, rel=1e-3)] * 2
+    assert [line.split(":")[0] for line in lines] == ["push -1 1", "push -1 2", "push +1 1", "push +1 2"]
+
+
+def test_pushing_solve_that_never_agrees_fails():
+    # a capacitance that swaps between two values from one pass to the next
+    def swapping(frequency, amplitudes, tag):
+        capacitance = CUBIC_C * (1.01 if int(tag[-1]) % 2 else 0.99)
+        return cubic_measure(capacitance=capacitance)(frequency, amplitudes, tag)
+    nominal = model.solve(cubic_measure(), lossy_coil(), lambda line: None)
+    with pytest.raises(model.SimulationError, match="push: frequency and amplitude still moving"):
+        model.pushed(swapping, lossy_coil(), nominal, lambda line: None, "push")
+
+
+# ---------------------------------------------------------------------------
 # Phase noise
 # ---------------------------------------------------------------------------
 
