@@ -53,8 +53,11 @@ centre tap. The pair commutates the tail current with a square wave whose
 fundamental is 4 / pi, so tail noise near 2 f0 lands beside f0 with a power
 gain of 1 / pi^2 in the differential current, and all of it is counted. The
 tuning-path densities S_i are those of the varactor's gate-source voltage,
-averaged over the two sides, from .noise of the varactor and bias; K_v is the
-model's own tuning slope.
+from .noise of the varactor and bias: the gate resistors' from its
+half-difference over the two sides, vbv's as the summed shares of the bias
+block's devices in its mean, and the tuning filter's as the mean less the
+half-difference with vbv held by an ideal source. K_v is the model's own
+tuning slope.
 
 The independent decks (the amplitudes of one pass, the pushing solves, the
 tuning ends, the noise decks and the two reference transients) run at most
@@ -82,7 +85,8 @@ import numpy as np
 from hoylc import spiral
 from hoylc.measure import report
 from hoylc.stress import logical_lines
-from hoylc.waveform import MeasureError, frequency as window_frequency, mean, read_table, vector, window
+from hoylc.waveform import (MeasureError, frequency as window_frequency, mean, read_raw, read_table, vector,
+                            window)
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -108,14 +112,14 @@ PUSH = 0.02                                 # tail current moved by this fractio
 # Driven block transients
 CYCLES         = 20                         # fundamental taken over this many cycles
 BLOCK_STEP     = 1e-12
-TANK_SETTLE_NS = 60                         # the varactor and buffer gates settle with about 16 ns
+TANK_SETTLE_NS = 30                         # six varactor gate bias time constants
 TANK_COARSE    = 4e-12                      # step limit before the window
 TUNE_STEP      = 0.05                       # vtune step for the tuning slope, V
 
 # Reference transient of the whole oscillator
 REFERENCE_COARSE     = 4e-12                # step limit before the window
 REFERENCE_STEP       = 1e-12                # step limit in the window
-REFERENCE_START_NS   = 80.0                 # the varactor gates settle with about 16 ns
+REFERENCE_START_NS   = 40.0                 # where the osc bench reads its settled swing
 REFERENCE_WINDOW_NS  = 6.0
 REFERENCE_SETTLED_HZ = 1e6                  # the two halves of the window must agree
 REFERENCE_CODE       = 4                    # band code and vtune / vdd of the specification's rows
@@ -678,25 +682,56 @@ def tuning_noise(corner, common, tune, vbv=None):
         "esum gate_mean 0 poly(3) xvaractor.gp 0 xvaractor.gn 0 xvaractor.vtf 0 0 0.5 0.5 -1",
         "ediff gate_half 0 poly(2) xvaractor.gp 0 xvaractor.gn 0 0 0.5 -0.5"])
     tag = "ideal" if vbv is not None else "bias"
+
+    # One summary point a frequency makes ngspice add each device's share.
     control = "\n".join([
         "op",
         f"wrdata tuning_op_{tag}.txt v(vbv)",
-        f"noise v(gate_mean) vtune dec {points} {start:g} {stop:g}",
+        f"noise v(gate_mean) vtune dec {points} {start:g} {stop:g} 1",
         "setplot noise1",
         f"wrdata tuning_mean_{tag}.txt onoise_spectrum",
+        "set filetype=ascii",
+        f"write tuning_devices_{tag}.raw",
         "setplot const",
         f"noise v(gate_half) vtune dec {points} {start:g} {stop:g}",
         "setplot noise3",
         f"wrdata tuning_half_{tag}.txt onoise_spectrum"])
-    op_path, mean_path, half_path = simulate(
+    op_path, mean_path, devices_path, half_path = simulate(
         corner, f"noise_tuning_{tag}", body, control,
-        [f"tuning_op_{tag}.txt", f"tuning_mean_{tag}.txt", f"tuning_half_{tag}.txt"])
+        [f"tuning_op_{tag}.txt", f"tuning_mean_{tag}.txt", f"tuning_devices_{tag}.raw",
+         f"tuning_half_{tag}.txt"])
     level = _single_value(op_path)
     mean_f, mean_s = read_noise(mean_path)
     half_f, half_s = read_noise(half_path)
     if len(mean_f) != len(half_f) or np.any(np.abs(mean_f / half_f - 1) > 1e-9):
         raise SimulationError("the two tuning-noise sweeps differ in frequency")
-    return level, mean_f, mean_s, half_s
+    try:
+        devices = read_raw(devices_path)
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+    return level, mean_f, mean_s, half_s, devices
+
+
+def device_density(table, pattern):
+    """Summed density (unit^2/Hz) of the devices whose name holds pattern, from a .noise summary.
+
+    ngspice writes each device's total as onoise_<device> and each of its
+    sources as onoise_<device>_<source>, so only the totals are summed. They
+    must add up to the output density, or the split is not trusted.
+    """
+    names = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = [name for name in names
+               if not any(name != other and name.startswith(other + "_") for other in names)]
+    if "onoise_spectrum" not in table or not devices:
+        raise SimulationError("the noise result has no device shares")
+    total = sum(table[name]**2 for name in devices)
+    spectrum = table["onoise_spectrum"]**2
+    if np.any(np.abs(total / spectrum - 1) > 0.01):
+        raise SimulationError("the device shares do not add up to the output noise")
+    chosen = [name for name in devices if pattern in name]
+    if not chosen:
+        raise SimulationError(f"no device of {pattern} in the noise result")
+    return sum(table[name]**2 for name in chosen)
 
 
 def _single_value(path):
@@ -870,9 +905,9 @@ def evaluate(corner, code, tune, with_reference=True, log=print, jobs=JOBS):
                              0.0, f"tank_tune_{name}")
                 for sign, name in ((-1, "low"), (1, "high"))]
         core = decks.submit(core_noise, corner, frequency)
-        level, offsets, mean_bias, half_bias = decks.submit(tuning_noise, corner, centre_tap, tune).result()
-        _, offsets_ideal, mean_ideal, half_ideal = decks.submit(tuning_noise, corner, centre_tap, tune,
-                                                                vbv=level).result()
+        level, offsets, _, half_bias, devices = decks.submit(tuning_noise, corner, centre_tap, tune).result()
+        _, offsets_ideal, mean_ideal, half_ideal, _ = decks.submit(tuning_noise, corner, centre_tap, tune,
+                                                                   vbv=level).result()
         pair_density, tail_density, tail_offsets, tail_low = core.result()
         low, high = (oscillation_frequency(coil, end.result().blocks) for end in ends)
         down, up = (push.result() for push in pushes)
@@ -902,7 +937,7 @@ def evaluate(corner, code, tune, with_reference=True, log=print, jobs=JOBS):
         raise SimulationError("the low-offset noise sweeps differ")
     paths = {
         "varactor_gates": half_bias,
-        "vbv": np.clip(mean_bias - mean_ideal, 0, None),
+        "vbv": device_density(devices, "xbias"),
         "tuning_filter": np.clip(mean_ideal - half_ideal, 0, None),
     }
     curves = {name: frequency_noise(density, slope, offsets) for name, density in paths.items()}

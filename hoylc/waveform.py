@@ -53,6 +53,50 @@ def read_table(path):
     return table
 
 
+def read_raw(path):
+    """Real vectors of an ngspice ASCII rawfile as a dict of name to array.
+
+    Vector names may hold spaces, so the variable lines are split at their
+    tabs. A name given twice keeps its first vector.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such rawfile")
+    lines = path.read_text(errors="replace").split("\n")
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip().lower()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no variable list")
+    try:
+        count, points = int(header["no. variables"]), int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no vector or point count") from None
+    if "complex" in header.get("flags", ""):
+        raise MeasureError(f"{path}: complex vectors are not read")
+    names = [line.split("\t") for line in lines[number + 1:number + 1 + count]]
+    if len(names) != count or any(len(fields) < 3 for fields in names) \
+            or lines[number + 1 + count].strip() != "Values:":
+        raise MeasureError(f"{path}: garbled variable list")
+    words = " ".join(lines[number + 2 + count:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} values where {points} points of {count} vectors need "
+                           f"{points * (count + 1)}")
+    try:
+        values = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is garbled") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a value is not finite")
+    table = {}
+    for index, fields in enumerate(names):
+        table.setdefault(fields[2].lower(), values[:, index])
+    return table
+
+
 def vector(table, name):
     """One vector of a table, by name, with a clear error where it is missing."""
     try:

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from hoylc import model, spiral
-from hoylc.waveform import MeasureError
+from hoylc.waveform import MeasureError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -399,6 +399,75 @@ def test_missing_or_garbled_noise_result_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(model.SimulationError, match=message):
         model.read_noise(path)
+
+
+def device_table(bias=3e-9, varactor=4e-9, spectrum=None):
+    spectrum = np.hypot(bias, varactor) if spectrum is None else spectrum
+    return {"frequency": np.array([1e5, 1e6]),
+            "onoise_spectrum": np.array([spectrum, spectrum]),
+            "onoise_n.xbias.xm4.nsg13_lv_pmos": np.array([bias, bias]),
+            "onoise_n.xbias.xm4.nsg13_lv_pmos_flicker": np.array([bias, bias]),
+            "onoise_xvaractor.xrbp": np.array([varactor, varactor])}
+
+
+def test_device_density_sums_the_chosen_device_totals():
+    table = device_table()
+    assert model.device_density(table, "xbias") == pytest.approx([9e-18, 9e-18])
+    assert model.device_density(table, "xvaractor") == pytest.approx([16e-18, 16e-18])
+
+
+@pytest.mark.parametrize("table, pattern, message", [
+    (device_table(spectrum=10e-9), "xbias", "do not add up"),
+    (device_table(), "xbuffer", "no device of xbuffer"),
+    ({"frequency": np.array([1e6]), "onoise_spectrum": np.array([1e-9])}, "xbias", "no device shares"),
+])
+def test_device_density_of_a_wrong_split_fails(table, pattern, message):
+    with pytest.raises(model.SimulationError, match=message):
+        model.device_density(table, pattern)
+
+
+RAW = """Title: * noise
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_r1_1/f noise\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+05
+\t2.0e-09
+\t3.0e-09
+
+ 1\t1.0e+06
+\t4.0e-09
+\t5.0e-09
+"""
+
+
+def test_rawfile_names_with_spaces_are_read(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    table = read_raw(path)
+    assert list(table) == ["frequency", "onoise_r1_1/f noise", "onoise_spectrum"]
+    assert table["onoise_r1_1/f noise"] == pytest.approx([2e-9, 4e-9])
+    assert table["onoise_spectrum"] == pytest.approx([3e-9, 5e-9])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such rawfile"),
+    (RAW.replace("No. Points: 2", "No. Points: 3"), "values where 3 points"),
+    (RAW.replace("\t4.0e-09", "\t4.0e-0x"), "garbled"),
+    (RAW.replace("Variables:\n", "Variables:\n\t0 frequency\n", 1), "garbled variable list"),
+    (RAW.replace("No. Variables: 3\n", ""), "no vector or point count"),
+])
+def test_missing_or_garbled_rawfile_fails(tmp_path, text, message):
+    path = tmp_path / "noise.raw"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_raw(path)
 
 
 def test_tank_fixture_follows_the_top_level():
