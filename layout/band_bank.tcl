@@ -14,8 +14,9 @@ set pull_w    1.0               ;# XMD<N>P, XMD<N>N DC pull-downs
 set pass_w    0.5               ;# XMT<N>N, XMT<N>P mid-rail pass gate
 set inv_wp    2.0               ;# XMIP<N>
 set inv_wn    1.0               ;# XMIN<N>
-set bias_w    0.5               ;# XRB<N>P, XRB<N>N, 30 kohm
-set bias_l    58.0
+set bias_w    0.655             ;# XRB<N>P, XRB<N>N, 20 kohm
+set bias_l    50.6
+set hold_w    {10.0 14.0 20.0}  ;# XCM<N> mid-node hold MIMs
 set mid_w     0.5               ;# XRMT, XRMB, 200 kohm each
 set mid_l     385.0
 
@@ -24,7 +25,7 @@ set mid_l     385.0
 # ---------------------------------------------------------------------------
 set ring      1.0     ;# substrate-tie ring width
 set row_gap   1.2     ;# between unit rows
-set column    1.3     ;# resistor column pitch
+set column    1.4     ;# resistor column pitch, EXTB.b at the bias width
 set trunk_w   0.36    ;# Metal4 trunks, kept under the wide-metal width
 set finger    0.51    ;# finger pitch at minimum length
 
@@ -72,7 +73,16 @@ set segment_l     [grid [expr {$mid_l / $segments}]]
 set y_divider_bot [expr {$y_divider_top - $segment_l - 0.56}]
 set x_field       [expr {max($x_field, $segments * $column + 1.5)}]
 set x_ring        [expr {$x_field + 2 * $column + 1.5}]
-set y_bottom      [expr {$y_mid(0) - 3.5 - $ring}]
+
+# hold MIMs in one row under the control slices, unit 2 on the left
+set hold_half     [half [lindex $hold_w 2]]
+set y_hold        [expr {$y_mid(0) - 4.5 - $hold_half}]
+set x_next        [expr {-$x_ring + 1.5}]
+foreach unit {2 1 0} {
+    set x_hold($unit) [expr {$x_next + [half [lindex $hold_w $unit]]}]
+    set x_next        [expr {$x_hold($unit) + [half [lindex $hold_w $unit]] + 2.0}]
+}
+set y_bottom      [expr {$y_hold - $hold_half - 1.5 - $ring}]
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -323,6 +333,30 @@ foreach unit {0 1 2} {
 
     pin band$unit metal1 $x_invn [expr {$y - 2.0}] [expr {5 + $unit}]
     net mid$unit metal3 [expr {$x_passn + 1.5}] $y
+}
+
+# ---------------------------------------------------------------------------
+# Hold MIMs on the mid nodes, bottom plates to the ring
+# ---------------------------------------------------------------------------
+foreach unit {0 1 2} {
+    set ch  [half [lindex $hold_w $unit]]
+    set top [expr {$y_hold + $ch + 1.5}]
+    place xcm$unit cap_cmim $x_hold($unit) $y_hold 0 w [lindex $hold_w $unit] l [lindex $hold_w $unit]
+
+    # the drop keeps clear of the Metal4 trunks near the axis
+    set xc $x_hold($unit)
+    if {abs($xc) < 5.0} {set xc [expr {$xc + 4.0}]}
+
+    # mid node down on Metal4 and onto the top plate
+    stack $xc $y_mid($unit) 3 4
+    rect metal4 [expr {$xc - $trunk_w / 2}] $top [expr {$xc + $trunk_w / 2}] $y_mid($unit)
+    stack $xc $top 4 6
+    rect metal6 [expr {$xc - 1.0}] $y_hold [expr {$xc + 1.0}] $top
+
+    # bottom plate down to the ring
+    set yb [expr {$y_hold - $ch + 0.3}]
+    rect metal5 [expr {$xc - 0.45}] [expr {$y_bottom + $ring / 2}] [expr {$xc + 0.45}] $yb
+    stack $xc [expr {$y_bottom + $ring / 2}] 1 5
 }
 
 # ---------------------------------------------------------------------------

@@ -31,12 +31,19 @@ XC0N  tankn sn0 cap_cmim w=4.6u l=4.6u
 XMS0  sp0 on0 sn0 vss sg13_lv_nmos w=14.3u l=0.13u ng=7 ; unit Q above 20 at slow, odd ng keeps sp0 and sn0 alike
 XMD0P sp0 on0 vss vss sg13_lv_nmos w=1u l=0.13u    ; DC pull-down only
 XMD0N sn0 on0 vss vss sg13_lv_nmos w=1u l=0.13u
-XRB0P sp0 mid0 vss rppd w=0.5u l=58u b=0           ; 30 kohm, light loss on the off unit
-XRB0N sn0 mid0 vss rppd w=0.5u l=58u b=0
+XRB0P sp0 mid0 vss rppd w=0.655u l=50.6u b=0       ; 20 kohm, end capacitance of the former 30 kohm
+XRB0N sn0 mid0 vss rppd w=0.655u l=50.6u b=0
 * The mid-rail reference is switched per unit because six bias resistors
 * pulled to vss would drag a 200 kohm divider far below vdd/2.
 XMT0N mid0 band0 vmid vss sg13_lv_nmos w=0.5u l=0.13u   ; pass gate, no DC load
 XMT0P mid0 on0   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
+* As the swing builds, the tank's common mode falls by about 120 mV, and the
+* unit MIMs carry most of that step onto the off nodes. XCM<N> holds the mid
+* node at about twice the unit's common-mode capacitance, so the off nodes
+* return through their own bias resistors in about 3 ns. The pass gates at
+* mid-rail reach 50 to 230 kohm at slow and slow_cold, and the small remainder
+* that leaves through them settles over some hundreds of nanoseconds.
+XCM0  mid0 vss cap_cmim w=10u l=10u
 
 * ---------------------------------------------------------------------------
 * Unit 1, 46 fF step per side
@@ -46,10 +53,11 @@ XC1N  tankn sn1 cap_cmim w=6.38u l=6.38u
 XMS1  sp1 on1 sn1 vss sg13_lv_nmos w=28.6u l=0.13u ng=13 ; twice unit 0
 XMD1P sp1 on1 vss vss sg13_lv_nmos w=1u l=0.13u
 XMD1N sn1 on1 vss vss sg13_lv_nmos w=1u l=0.13u
-XRB1P sp1 mid1 vss rppd w=0.5u l=58u b=0
-XRB1N sn1 mid1 vss rppd w=0.5u l=58u b=0
+XRB1P sp1 mid1 vss rppd w=0.655u l=50.6u b=0
+XRB1N sn1 mid1 vss rppd w=0.655u l=50.6u b=0
 XMT1N mid1 band1 vmid vss sg13_lv_nmos w=0.5u l=0.13u
 XMT1P mid1 on1   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
+XCM1  mid1 vss cap_cmim w=14u l=14u
 
 * ---------------------------------------------------------------------------
 * Unit 2, 93 fF step per side
@@ -59,10 +67,11 @@ XC2N  tankn sn2 cap_cmim w=8.97u l=8.97u
 XMS2  sp2 on2 sn2 vss sg13_lv_nmos w=57.2u l=0.13u ng=25 ; four times unit 0
 XMD2P sp2 on2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMD2N sn2 on2 vss vss sg13_lv_nmos w=1u l=0.13u
-XRB2P sp2 mid2 vss rppd w=0.5u l=58u b=0
-XRB2N sn2 mid2 vss rppd w=0.5u l=58u b=0
+XRB2P sp2 mid2 vss rppd w=0.655u l=50.6u b=0
+XRB2N sn2 mid2 vss rppd w=0.655u l=50.6u b=0
 XMT2N mid2 band2 vmid vss sg13_lv_nmos w=0.5u l=0.13u
 XMT2P mid2 on2   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
+XCM2  mid2 vss cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------------------
 * Fixed band origin, 104 fF per side
