@@ -2,7 +2,9 @@
 * buffer.sp  output buffer gain and supply current
 * ---------------------------------------------------------------------------
 
-.param fosc=5.7g vcm=0.65 amp=0.3 rtank=300
+* The gate bias follows the tank's DC level, so vcm is that of the running
+* tank (0.43 to 0.45 V over the corners), not of the idle one.
+.param fosc=5.7g vcm=0.44 amp=0.3 rtank=300
 
 * ---------------------------------------------------------------------------
 * Supply and sink bias (the bias block's 50 uA diode)
@@ -35,14 +37,15 @@ let iside = (v(srcp) - v(tankp))/300
 let scratch = imag(iside/v(tankp))/$omega*1e15
 echo "tank_load_ff = $&scratch"
 
-* Gain at 0.3 V peak per side, after the gate bias has settled
-tran 1p 40n 36n 2p
+* Gain at 0.3 V peak per side. The gate bias returns from the swing's start
+* with a time constant of about 200 ns, so the window is taken after 1 us.
+tran 2p 1000n 996n 2p
 let vin  = v(tankp) - v(tankn)
 let vout = v(outp) - v(outn)
-meas tran in_pp  pp vin  from=36n to=40n
-meas tran out_pp pp vout from=36n to=40n
+meas tran in_pp  pp vin  from=996n to=1000n
+meas tran out_pp pp vout from=996n to=1000n
 let isupply = -i(vdd)
-meas tran idd    avg isupply from=36n to=40n
+meas tran idd    avg isupply from=996n to=1000n
 let in_mvpp  = in_pp*1e3
 let out_mvpp = out_pp*1e3
 let gain     = out_pp/in_pp

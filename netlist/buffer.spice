@@ -1,29 +1,41 @@
 * ---------------------------------------------------------------------------
 * buffer.spice  AC-coupled NMOS source-follower output buffer
 * ---------------------------------------------------------------------------
-* The follower gates are biased from a resistor and two stacked NMOS diodes
-* rather than a resistor divider. The stack tracks the follower's threshold,
-* so the gate level holds near 1 V from 1.08 V to 1.32 V. A plain divider
-* either starves the sink at slow_cold or lifts the gate peak above 1.6 V to
-* vss at fast.
+* The follower gates sit one PMOS level shift above the tank's own DC level
+* rather than at a fixed bias. As the swing builds, the tank's common mode
+* falls by about 120 mV at slow, and a fixed bias would leave the gates that
+* far low, to return through the gate resistors over tens of nanoseconds
+* while the follower's input capacitance, and with it the frequency, drifts.
+* With the bias following the tank, the gate step and the bias step nearly
+* cancel.
 
 .subckt buffer vdd vss tankp tankn vbn outp outn
 
 * ---------------------------------------------------------------------------
 * Gate bias
 * ---------------------------------------------------------------------------
-XRGB  vdd vgb vss rppd w=0.5u l=58u b=0            ; 30 kohm, 3 to 10 uA into the stack
-XMGT  vgb vgb stk vss sg13_lv_nmos w=1u l=1u       ; threshold replica, upper
-XMGB  stk stk vss vss sg13_lv_nmos w=1u l=1u       ; threshold replica, lower
+XRSP  tankp tcm vss rhigh w=0.5u l=16.8u b=0        ; 50 kohm common-mode sense, 20 uS a side
+XRSN  tankn tcm vss rhigh w=0.5u l=16.8u b=0
+XMLS  vss tcm vls vls sg13_lv_pmos w=10u l=0.5u     ; level shift, own well
+XRLS  vls vgb vss rppd w=0.5u l=10u b=0            ; 5 kohm, lifts vgb with the current at fast
+XMBS  vgb vpb vdd vdd sg13_lv_pmos w=32u l=1u       ; weak inversion, for headroom under vdd at slow
+XMBD  vpb vpb vdd vdd sg13_lv_pmos w=32u l=1u
+XRBR  vpb vss vss rppd w=0.5u l=85u b=0            ; 10 uA at slow, 20 uA at fast
 XCGB  vgb vss cap_cmim w=14u l=14u                 ; holds vgb against the common-mode ripple
 
 * ---------------------------------------------------------------------------
 * Coupling
 * ---------------------------------------------------------------------------
-XCCP  tankp gp cap_cmim w=18u l=18u                ; coupling ratio 0.96
-XCCN  tankn gn cap_cmim w=18u l=18u
-XRBP  gp vgb vss rppd w=0.5u l=48u b=0             ; 25 kohm, 2% of the tank loss
-XRBN  gn vgb vss rppd w=0.5u l=48u b=0
+* Before the swing starts the tank's DC level is 120 mV higher, and vgb
+* cannot follow it that close to vdd at slow, so the gates start about 35 mV
+* low. The 2 pF coupling and 100 kohm gate resistors slow their return to
+* about 200 ns, so that it moves the frequency by under 0.1 MHz in 10 ns.
+XCCP1 tankp gp cap_cmim w=26u l=26u                ; 2 pF a side, coupling ratio 0.99
+XCCP2 tankp gp cap_cmim w=26u l=26u
+XCCN1 tankn gn cap_cmim w=26u l=26u
+XCCN2 tankn gn cap_cmim w=26u l=26u
+XRBP  gp vgb vss rhigh w=0.5u l=33.7u b=0          ; 100 kohm, light end capacitance on the gate
+XRBN  gn vgb vss rhigh w=0.5u l=33.7u b=0
 
 * ---------------------------------------------------------------------------
 * Followers and sinks
