@@ -12,22 +12,23 @@ set wr_vecnames
 set wr_singlescale
 
 * Node voltages and source currents, without the device models' internal
-* nodes, and only the last 25 ns of each run, which hold the settling windows
-* and the settled stress.
+* nodes, which the stress measure reads at every device terminal. Only the
+* last 15 ns of each run are kept, which hold the settling windows and the
+* settled stress.
 save nointernals
 
 * running point
-tran 4p 100n 75n 4p
+tran 4p 45n 30n 4p
 wrdata osc.txt all
 
 * vtune ends, for device stress only, each run to a settled state
 alterparam tune = 0
 reset
-tran 4p 90n 65n 4p
+tran 4p 40n 25n 4p
 wrdata osc_tune_lo.txt all
 alterparam tune = 1
 reset
-tran 4p 90n 65n 4p
+tran 4p 40n 25n 4p
 wrdata osc_tune_hi.txt all
 .endc
 

@@ -13,7 +13,7 @@ set wr_singlescale
 
 * node voltages and source currents, without the device models' internal nodes
 save nointernals
-tran 4p 50n 0 4p
+tran 4p 40n 0 4p
 wrdata startup.txt all
 .endc
 

@@ -27,7 +27,7 @@ foreach code 0 1 2 3 4 5 6 7
       let fraction = $volts / $supply
       alterparam tune = $&fraction
       reset
-      tran 4p 100n 0 4p
+      tran 4p 30n 16n 4p
       wrdata tune_c{$code}_{$volts}.txt xdut.tankp xdut.tankn vtune vdd
       destroy all
     end

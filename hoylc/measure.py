@@ -107,8 +107,9 @@ def osc(folder, roots, spacing_ns):
     power = mean(time, supply * current, start, stop)
     ripple = peak_to_peak(time, vector(table, "vtune"), start, stop)
 
-    # Stress counts only from runs that have settled, because the varactor
-    # and buffer gates take about 16 ns to find their bias after the seed.
+    # Stress counts only from runs that have settled, because the bank's off
+    # nodes and the buffer gates take tens of nanoseconds to find their bias
+    # after the seed.
     tables = [table]
     for end in TUNE_ENDS:
         extra = read_table(Path(folder) / f"osc_tune_{end}.txt")
@@ -254,8 +255,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoylc.measure", description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run's folder")
-    parser.add_argument("--spacing-ns", type=float, default=18.0,
-                        help="spacing of the two frequency windows, at least the varactor bias time constant")
+    parser.add_argument("--spacing-ns", type=float, default=10.0,
+                        help="spacing of the two frequency windows, at least twice the varactor bias time constant")
     arguments = parser.parse_args(argv)
     roots = [Path.cwd()]
     try:

@@ -119,7 +119,7 @@ TUNE_STEP      = 0.05                       # vtune step for the tuning slope, V
 # Reference transient of the whole oscillator
 REFERENCE_COARSE     = 4e-12                # step limit before the window
 REFERENCE_STEP       = 1e-12                # step limit in the window
-REFERENCE_START_NS   = 40.0                 # where the osc bench reads its settled swing
+REFERENCE_START_NS   = 40.0                 # its half-windows agree within 1 MHz from here
 REFERENCE_WINDOW_NS  = 6.0
 REFERENCE_SETTLED_HZ = 1e6                  # the two halves of the window must agree
 REFERENCE_CODE       = 4                    # band code and vtune / vdd of the specification's rows
