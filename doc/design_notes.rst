@@ -421,6 +421,58 @@ within 1% of it from 0.3 ns on, but the last 0.5 to 0.8% settles with the
 filter's time constant of about 2.6 us. The next stage, which switches tail
 segments on vbp, must allow for that recovery.
 
+After the cut the model (``signoff sim signoff/hoylc.toml model`` at each
+corner, commit eac086b) reads the pushing term as -127.1 dBc/Hz at slow
+(+16.0 MHz/mA), -121.5 at slow_cold (-33.9 MHz/mA), -111.5 at typical
+(-88.6 MHz/mA), -109.9 at slow_bcs (-99.5 MHz/mA) and -103.5 at fast
+(-197 MHz/mA). The slope grows as the swing nears its voltage limit, which it
+reaches at fast. The budget of -112 dBc/Hz is set at slow, where it is met
+with 15 dB to spare. At the other corners the remaining density, 35 to
+48 pA/sqrt(Hz), is that of the core's own tail devices, which the bias block
+cannot filter, so the term stays over -112 dBc/Hz at typical, slow_bcs and
+fast, and the total there is -106.2, -105.6 and -102.6 dBc/Hz.
+
+1.36 Frequency drift of a 30 ns run
+-----------------------------------
+
+With the varactor's gate bias cut to a 4.5 ns time constant, the bands points
+still drifted by up to 1.21 MHz at slow and 0.81 MHz at fast between windows
+10 ns apart (bands, 30 ns, extracted blocks), and a schematic run at slow
+still drifted by 0.05 MHz/ns at 70 ns. Taking blocks out of scratch runs put
+most of it on the band bank and the rest on the buffer. As the swing builds,
+the tank's common mode falls within about 3 ns, from 549 mV to 427 mV at
+slow, and every block that is AC-coupled to the tank carries that step onto
+its bias nodes. The band bank's off nodes fell by 70 to 85 mV and returned
+through the mid-rail pass gates (about 50 kohm each at slow) and the 200 kohm
+divider, whose time constant with the six off nodes was about 80 ns, so a
+divider of 20 kohm alone barely helped. The buffer's follower gates fell by
+about 115 mV against their fixed bias and returned in about 40 ns, and the
+follower's input capacitance follows its gate level. Presetting the off nodes
+to their running level cut the drift between the 17 and 27 ns windows from
+1.59 to 1.11 MHz, and presetting the buffer gates as well cut it to 0.34 MHz
+(schematic, slow, band code 7, vtune = vdd). A stiffer gate bias alone cannot
+help the buffer, because a 3 ns return through the gate resistors would load
+the tank by about 160 uS a side.
+
+Each bank unit's mid node now holds a MIM of about twice the unit's
+common-mode capacitance, and the off-node resistors were cut from 30 to
+20 kohm and widened to keep their end capacitance, so the off nodes return in
+about 3 ns. The buffer's gate bias now follows the tank's own DC level
+through a PMOS level shift. Because at slow the idle tank level is too close
+to vdd for the bias to follow, the gates start about 35 mV low, and 2 pF
+coupling with 100 kohm gate resistors spreads that remainder over about
+200 ns, where it moves the frequency by under 0.1 MHz in 10 ns. The worst
+drift is now 0.17 MHz at slow, 0.15 MHz at fast and 0.29 MHz at slow_cold over
+every code and both vtune ends (bands, 30 ns, extracted), so the bands and
+tune points run 30 ns and the osc runs 45 ns and 40 ns. The bank's capacitance
+moved by at most 0.32 fF (code 7), the loss that the bank and buffer add at
+slow fell by up to 9.7 uS, and the buffer's output ratio rose at every
+corner. The always-on bias of the buffer adds 14 to 28 uA with en low. The
+small remainders that leave through the pass gates and the buffer's gate
+resistors still settle over some hundreds of nanoseconds, which the benches
+do not reach. At slow_cold the pass gates reach 230 kohm, so a band switch
+settles slowly there (not simulated).
+
 2. Known model limits
 =====================
 
@@ -440,8 +492,9 @@ Magic's extraction puts the whole junction area on one finger and writes
 That junction is counted about twice on the extracted varactor. It sits on the
 filtered tuning node behind the 1 pF capacitor, so the tank does not see it.
 
-The oscillator model's amplitude is the current-limited estimate (2/pi)
-I_tail R_p, which reads 12% below the transistors' swing at typical and 19%
-at slow (CI run of commit 0ed78f9), so its phase noise is pessimistic by 1 to
-2 dB. The model leaves out flicker noise of the core, AM-to-PM conversion and
-the Groszkowski shift.
+The oscillator model's amplitude comes from the core's describing function,
+driven at three amplitudes a pass with the tail as the circuit has it. It
+reads within 0.6% of the transistors' swing at typical and slow, where the
+current-limited estimate (2/pi) I_tail R_p read 12% and 19% below it. Flicker
+noise reaches the model only through the pushing, so the pair's own flicker,
+the varactor's AM-to-PM conversion and the Groszkowski shift are left out.

@@ -248,3 +248,93 @@ with capacitance only, and the rest of the oscillator on its schematic.
        stress code.
      - One startup run writes 22 MB. The CI run's wall time is in the README.
 
+
+4. Review of the drawn stage and the phase-noise budget
+=======================================================
+
+The plan's budgets for the second stage and the drawn stage with its model
+were reviewed by reading the plan, the netlists, the benches and saved
+waveforms, and by short simulations of the failing cases. The findings that
+the fixed mode has closed, and those still open, are listed in the next table.
+Figures marked CI come from the clean-clone CI run named in the README; the
+others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G4
+     - vbv filtered by an RC with a 200 kHz corner gains nothing at 1 MHz,
+       because above the corner the filter resistor's own noise stays. The
+       lower gate bias adds loss to the tank.
+     - medium
+     - vbv leaves the bias block through 0.316 Mohm of rhigh (bcs, 85 C)
+       into 20.7 pF of cap_cmim (bcs). The added loss is counted in the model
+       (design notes, 1.29 and 1.33).
+     - The bias bench prints ``vbv_noise_ohm`` (74 ohm at slow, at most 185
+       ohm at slow_bcs). The model's vbv term is held to -118 dBc/Hz at slow
+       by the row vbv_noise, and the filter's own drop by the row
+       vbv_leakage (CI).
+   * - H1
+     - The 30 kohm varactor gate bias was the largest phase-noise term at
+       slow, and its 16 ns time constant lengthened every bench.
+     - high
+     - 5.0 kohm of rppd at bcs and -20 C behind 543 fF coupling capacitors,
+       time constant 3.1 to 4.5 ns (design notes, 1.29).
+     - The row varactor_bias_tau of the varactor's own configuration, the
+       model's varactor term held by the row gate_noise, and the CI wall
+       time. The bands points fell from 90 ns to 30 ns once the bank's off
+       nodes and the buffer's gate bias were made to settle as well (design
+       notes, 1.36).
+   * - H2
+     - The model's current-limited amplitude read 19% under the
+       transistors' swing at slow, and the model had no pushing term.
+     - medium
+     - Amplitude from the core's describing function; pushing term from
+       .noise of the tail times the model's own df/dI_tail.
+     - The row model_amplitude at typical and slow, the row pushing_noise at
+       slow, and known-answer tests of a cubic conductance law and of the
+       pushing term.
+   * - H3
+     - The crossings record and the 40-seed mismatch run predate the coil's
+       temperature coefficient and the new varactor and bias.
+     - medium
+     - Open. Both are to be rerun on the final blocks before the release.
+     - Not yet run.
+   * - H4
+     - The release run ends SIGNOFF FAIL on buffer_drive.
+     - medium
+     - Open. buffer_drive stays unmet and listed in signoff/pending.
+     - Not yet run.
+   * - H5
+     - One osc run saved 86 MB.
+     - low
+     - The oscillating decks keep only the last 14 to 15 ns of each run, the
+       window that their measures read.
+     - The size of the CI run's folder.
+   * - H6
+     - The tail's density at 1 MHz is mostly the reference diode's flicker,
+       mirrored 15 times, and reaches the phase through the pushing.
+     - medium
+     - vbp is filtered by 0.48 Mohm of rhigh into its 5.4 pF, which cut the
+       tail's density at 1 MHz from 135 to 42 pA/sqrt(Hz) at typical (design
+       notes, 1.35).
+     - The bias bench prints the tail's density and the reference's share.
+       ``pn_pushing_dbc`` is printed at every corner that the model runs and
+       held at slow by the row pushing_noise. At typical, slow_bcs and fast
+       it stays over -112 dBc/Hz, from the core's own tail devices.
+   * - H7
+     - On a fresh clone ``make install run`` stopped for want of the drawn
+       blocks' GDS.
+     - medium
+     - The run and seed targets build the layouts first, and ``.ci/run``
+       runs ``make install run`` before ``make test``.
+     - ``.ci/run`` on a clean clone (CI).
+
+The findings G1, G2, G3 and G5 concern the amplitude-control mode, which is not
+built yet, and stay open.
