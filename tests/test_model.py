@@ -240,6 +240,23 @@ def test_pushing_noise_of_a_white_density_worked_by_hand():
     assert model.decibels(near) - model.decibels(far) == pytest.approx(20.0)
 
 
+@pytest.mark.parametrize("push, line", [(16e-6, "ipush 0 ct dc 1.6e-05"), (-16e-6, "ipush 0 ct dc -1.6e-05")])
+def test_pushed_tank_feeds_the_centre_tap(monkeypatch, tmp_path, push, line):
+    # a SPICE current source drives its current out of its second node, here into ct
+    decks = []
+
+    def captured(corner, name, body, control, outputs):
+        decks.append(body)
+        raise model.SimulationError("captured")
+    monkeypatch.setattr(model, "simulate", captured)
+    corner = model.Corner("typical", 1.2, 27, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    for value in (push, 0.0):
+        with pytest.raises(model.SimulationError, match="captured"):
+            model.run_tank(corner, 5.7e9, 0.7, 4, 0.5, value, "tank_push")
+    assert line in decks[0].split("\n")
+    assert "ipush" not in decks[1]
+
+
 @pytest.mark.parametrize("low, high, current", [
     (float("nan"), 5.6e9, 1e-3), (5.6e9, 0.0, 1e-3), (5.6e9, 5.6e9, 0.0), (5.6e9, 5.6e9, float("nan"))])
 def test_garbled_pushing_inputs_fail(low, high, current):
