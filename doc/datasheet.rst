@@ -16,9 +16,12 @@ a switched PMOS tail feeds the pair through the centre tap. A 3-bit bank of
 cap_cmim units selects one of eight bands, and an AC-coupled nMOS varactor
 tunes within the band. NMOS source followers, AC-coupled from the tank, drive
 a divider input of 40 fF per side. A mirror bias from a reference current
-sets every current. With ``en`` low the tail opens and the buffer sinks are
-turned off, while the mirror stays biased so that the oscillator has gain
-within about a nanosecond of enable.
+sets every current. The tail's gate bias vbp and the varactor's gate bias vbv
+are each filtered by a resistor of about 0.5 Mohm into a MIM capacitor, so
+that neither the reference diode's flicker nor the divider's noise reaches
+the phase. With ``en`` low the tail opens and the buffer sinks are turned off,
+while the mirror stays biased so that the oscillator has gain within about a
+nanosecond of enable.
 
 .. code-block:: text
 
@@ -95,6 +98,9 @@ the next table.
      - en, band0 to band2 and vtune through 1 kohm, 100 ps edges
    * - Load
      - 40 fF from each of outp and outn to vss
+   * - Power-up
+     - en low or held off for at least 60 us after vdd and iref are applied,
+       while the filtered vbv and vbp settle
 
 Figures are given at five corners of process, supply, temperature and
 passives, listed in the next table. The coil's TopMetal2 sheet resistance
@@ -143,7 +149,7 @@ extraction rules).
 
 Every row of the specification and of the project is given in the next table
 with its limit and its figure at each corner, from the clean-clone CI run of
-commit 0ed78f9 (``signoff run signoff/hoylc.toml`` in ``.ci/run``). A row
+commit f45d5da (``signoff run signoff/hoylc.toml`` in ``.ci/run``). A row
 held at fewer
 corners reads "not run" at the others, and a mismatch row gives its worst
 seed. The model rows come from the Python model (section 5), whose block
@@ -167,7 +173,7 @@ run's ``values.csv``.
      - Netlist
    * - function_typical
      - at least 400 mVpp
-     - 1512
+     - 1454
      - not run
      - not run
      - not run
@@ -175,63 +181,63 @@ run's ``values.csv``.
      - schematic
    * - function
      - at least 400 mVpp
-     - 1512
-     - 1103
-     - 1439
-     - 1779
-     - 1634
+     - 1454
+     - 1048
+     - 1377
+     - 1707
+     - 1555
      - schematic
    * - startup
      - at most 40 ns
-     - 3.529
-     - 6.182
-     - 3.918
-     - 2.596
-     - 3.678
+     - 3.817
+     - 6.95
+     - 4.206
+     - 2.783
+     - 3.954
      - schematic
    * - startup_mismatch
      - at most 40 ns
-     - 3.625 (10 seeds)
-     - 6.382 (10 seeds)
-     - 3.926 (10 seeds)
-     - 2.68 (10 seeds)
+     - 3.917 (10 seeds)
+     - 7.626 (10 seeds)
+     - 4.59 (10 seeds)
+     - 2.955 (10 seeds)
      - not run
      - schematic
    * - band_overlap
      - at least 20 MHz
-     - 75.99
-     - 55.65
-     - 59.85
-     - 93.65
-     - 82.3
+     - 81.08
+     - 58.18
+     - 62.72
+     - 102.9
+     - 88.55
      - schematic
    * - band_low
      - at most 5.5 GHz
-     - 5.242
-     - 5.097
-     - 5.114
-     - 5.332
-     - 5.414
+     - 5.238
+     - 5.094
+     - 5.11
+     - 5.335
+     - 5.409
      - schematic
    * - band_high
      - at least 5.9 GHz
-     - 6.158
-     - 6.094
-     - 6.091
-     - 6.149
-     - 6.269
+     - 6.169
+     - 6.092
+     - 6.093
+     - 6.179
+     - 6.283
      - schematic
    * - swing
      - at least 400 mVpp
      - not run
-     - 837.4
+     - 799.1
      - not run
      - not run
      - not run
      - schematic
    * - power
      - at most 10 mW
-     - 3.412
+     - 3.407
      - not run
      - not run
      - not run
@@ -240,7 +246,7 @@ run's ``values.csv``.
    * - phase_noise
      - at most -96 dBc/Hz
      - not run
-     - -100.3
+     - -104.5
      - not run
      - not run
      - not run
@@ -248,79 +254,119 @@ run's ``values.csv``.
    * - phase_noise_stretch
      - at most -102 dBc/Hz, stretch
      - not run
-     - -100.3
+     - -104.5
      - not run
      - not run
      - not run
      - model and schematic
    * - model_frequency
      - at most 1 %
-     - 0.5498
-     - 0.204
+     - 0.1811
+     - 0.1927
      - not run
      - not run
      - not run
      - model and schematic
    * - buffer_drive
      - at least 0.8
-     - 0.6574
-     - 0.6118
-     - 0.6149
-     - 0.6923
-     - 0.5876
+     - 0.6671
+     - 0.6371
+     - 0.6111
+     - 0.7048
+     - 0.5909
      - schematic
    * - buffer_swing
      - at least 400 mVpp
-     - 993.9
-     - 674.7
-     - 884.8
-     - 1231
-     - 960.2
+     - 969.7
+     - 667.6
+     - 841.2
+     - 1203
+     - 918.6
      - schematic
    * - device_stress
      - at most 1.6 V
-     - 1.349
-     - 1.199
-     - 1.312
-     - 1.489
-     - 1.354
+     - 1.335
+     - 1.198
+     - 1.299
+     - 1.474
+     - 1.317
      - schematic
    * - vtune_ripple
      - at most 10 mVpp
-     - 4.344
-     - 2.289
-     - 3.613
-     - 7.372
-     - 5.17
+     - 4.234
+     - 2.193
+     - 3.502
+     - 7.111
+     - 4.957
      - schematic
    * - powerdown_swing
      - at most 1 mVpp
-     - 2e-08
      - 0
-     - 1e-08
-     - 5.9e-07
-     - 6e-08
+     - 0
+     - 0
+     - 0
+     - 4e-08
      - schematic
    * - reference_step
      - at most 0.05 %
-     - 0.001359
-     - 0.001386
+     - 0.0008086
+     - 0.001503
      - not run
      - not run
      - not run
      - model and schematic
+   * - model_amplitude
+     - at most 5 %
+     - 0.1003
+     - 0.5369
+     - not run
+     - not run
+     - not run
+     - model and schematic
+   * - gate_noise
+     - at most -110 dBc/Hz
+     - not run
+     - -112.3
+     - not run
+     - not run
+     - not run
+     - model and schematic
+   * - vbv_noise
+     - at most -118 dBc/Hz
+     - not run
+     - -128.9
+     - not run
+     - not run
+     - not run
+     - model and schematic
+   * - pushing_noise
+     - at most -112 dBc/Hz
+     - not run
+     - -130.3
+     - not run
+     - not run
+     - not run
+     - model and schematic
+   * - vbv_leakage
+     - at most 2 mV
+     - 0.0003475
+     - 0.000326
+     - 0.0004026
+     - 0.0003262
+     - 0.0001981
+     - schematic
    * - enable_stress
      - at most 1.6 V
+     - 1.279
+     - 1.206
+     - 1.295
+     - 1.414
      - 1.304
-     - 1.178
-     - 1.24
-     - 1.437
-     - 1.305
      - schematic
 
-Where a row is missed, section 11 gives its reason. The rows phase_noise and
-model_frequency are met, and the stretch goal phase_noise_stretch is printed
-only and is not met (section 5.3).
+Where a row is missed, section 12 gives its reason. The rows phase_noise,
+model_frequency and model_amplitude are met, and so is the stretch goal
+phase_noise_stretch, which is printed only (section 5.3).
 
 4.2 Running figures at each corner
 ----------------------------------
@@ -340,47 +386,47 @@ in the next table, from the same run. The output swing is differential, into
      - fast
      - slow_bcs
    * - freq_ghz
-     - 5.707
+     - 5.712
      - 5.605
-     - 5.613
-     - 5.743
-     - 5.854
+     - 5.614
+     - 5.759
+     - 5.86
    * - swing_mvpp
-     - 1512
-     - 1103
-     - 1439
-     - 1779
-     - 1634
+     - 1454
+     - 1048
+     - 1377
+     - 1707
+     - 1555
    * - out_mvpp
-     - 993.9
-     - 674.7
-     - 884.8
-     - 1231
-     - 960.2
+     - 969.7
+     - 667.6
+     - 841.2
+     - 1203
+     - 918.6
    * - out_ratio
-     - 0.6574
-     - 0.6118
-     - 0.6149
-     - 0.6923
-     - 0.5876
+     - 0.6671
+     - 0.6371
+     - 0.6111
+     - 0.7048
+     - 0.5909
    * - power_mw
-     - 3.412
-     - 2.768
-     - 2.673
-     - 4.109
-     - 2.753
+     - 3.407
+     - 2.805
+     - 2.631
+     - 4.115
+     - 2.735
    * - vtune_ripple_mvpp
-     - 4.344
-     - 2.289
-     - 3.613
-     - 7.372
-     - 5.17
+     - 4.234
+     - 2.193
+     - 3.502
+     - 7.111
+     - 4.957
    * - stress_v
-     - 1.349
-     - 1.199
-     - 1.312
-     - 1.489
-     - 1.354
+     - 1.335
+     - 1.198
+     - 1.299
+     - 1.474
+     - 1.317
 
 The start-up figures are given in the next table (startup bench, band code 0).
 
@@ -394,35 +440,35 @@ The start-up figures are given in the next table (startup bench, band code 0).
      - fast
      - slow_bcs
    * - t90_ns
-     - 3.529
-     - 6.182
-     - 3.918
-     - 2.596
-     - 3.678
+     - 3.817
+     - 6.95
+     - 4.206
+     - 2.783
+     - 3.954
    * - settled_mvpp
-     - 1366
-     - 870.8
-     - 1214
-     - 1683
-     - 1487
+     - 1302
+     - 820
+     - 1156
+     - 1620
+     - 1402
    * - seed_uv
-     - 3693
-     - 690.5
-     - 2006
-     - 1.503e+04
-     - 2787
+     - 2910
+     - 649.4
+     - 1858
+     - 1.04e+04
+     - 2359
    * - growth_ns
-     - 0.3795
-     - 0.7635
-     - 0.4398
-     - 0.2657
-     - 0.4108
+     - 0.4286
+     - 0.7724
+     - 0.4889
+     - 0.2679
+     - 0.4152
    * - stress_v
+     - 1.279
+     - 1.206
+     - 1.295
+     - 1.414
      - 1.304
-     - 1.178
-     - 1.24
-     - 1.437
-     - 1.305
 
 5. Phase noise and the oscillator model
 =======================================
@@ -432,22 +478,29 @@ The start-up figures are given in the next table (startup bench, band code 0).
 
 ``python3 -m hoylc.model`` estimates the frequency, amplitude and phase noise
 from block simulations at the corner, and runs as the command bench
-``model``. It drives the loaded tank without its coil at the model's own
-frequency and amplitude in one transient, reads each block's current in a
-0 V source of its own, and takes each block's capacitance and conductance at
-the fundamental. The frequency is the zero of the susceptance of the coil's
-own two-port admittance (spiral model at the corner's temperature and sheet
-resistance) plus the blocks'. The amplitude is (2/pi) I_tail R_p, or twice the
-centre-tap level where that is smaller. The phase noise adds Leeson's formula,
-with a noise factor from .noise densities of the pair and the tail at their
-bias point, to the frequency noise of the tuning path: the varactor gate
-resistors, vbv and the vtune filter, from .noise of the varactor and bias
-times the model's own tuning slope. Because ngspice has no periodic noise
-analysis, the phase noise is an estimate built from .noise, and flicker noise
-of the core, AM-to-PM conversion and the Groszkowski shift are left out. The
-reference is a transistor transient of the whole oscillator on the extracted
-blocks, trapezoidal with steps of at most 1 ps in its 6 ns window from 80 ns,
-run again with the window step halved.
+``model``. It drives the loaded tank without its coil in one transient, with
+the centre tap left to the tail, reads each block's current in a 0 V source
+of its own, and takes each block's capacitance and conductance at the
+fundamental. Each pass drives three amplitudes, and the amplitude is the one
+at which the total conductance, the core's negative conductance included,
+crosses zero (the core's describing function). The frequency is the zero of
+the susceptance of the coil's own two-port admittance (spiral model at the
+corner's temperature and sheet resistance) plus the blocks'. The passes stop
+when two agree, and the model fails with each pass printed when six do not.
+
+The phase noise adds Leeson's formula, with a noise factor from .noise
+densities of the pair and the tail at their bias point, to the frequency
+noise of the tuning path (the varactor gate resistors, vbv and the vtune
+filter, from .noise of the varactor and bias times the model's own tuning
+slope) and of the pushing. The pushing term takes the slope of the frequency
+against the tail current from two more solves with the tail moved by 2% each
+way, and the tail's noise density at 1 MHz from .noise of the bias block and
+core together, flicker included. Because ngspice has no periodic noise
+analysis, the phase noise is an estimate built from .noise. The pair's own
+flicker, the varactor's AM-to-PM conversion and the Groszkowski shift are
+left out. The reference is a transistor transient of the whole oscillator on
+the extracted blocks, trapezoidal with steps of at most 1 ps in its 6 ns
+window from 40 ns, run again with the window step halved.
 
 5.2 Model figures
 -----------------
@@ -462,93 +515,108 @@ table, from the model bench at typical and slow in the same CI run.
      - typical
      - slow
    * - freq_ghz
-     - 5.749
-     - 5.626
+     - 5.732
+     - 5.625
    * - ref_freq_ghz
-     - 5.717
+     - 5.722
      - 5.614
    * - freq_error_pct
-     - 0.5498
-     - 0.204
+     - 0.1811
+     - 0.1927
    * - step_shift_pct
-     - 0.001359
-     - 0.001386
+     - 0.0008086
+     - 0.001503
    * - amplitude_mvpp
-     - 1339
-     - 894.8
+     - 1455
+     - 1045
    * - ref_swing_mvpp
-     - 1515
-     - 1105
+     - 1457
+     - 1050
+   * - amplitude_error_pct
+     - 0.1003
+     - 0.5369
+   * - current_limit_mvpp
+     - 1242
+     - 858.9
+   * - voltage_limit_mvpp
+     - 1651
+     - 1812
    * - tail_ma
-     - 0.8989
-     - 0.851
+     - 0.9007
+     - 0.8546
    * - rp_ohm
-     - 1170
-     - 825.9
+     - 1083
+     - 789.3
    * - q_loaded
-     - 10.64
-     - 7.577
+     - 9.888
+     - 7.242
    * - excess_gain
-     - 1.212
-     - 1.177
+     - 0.9998
+     - 1
    * - signal_power_mw
-     - 0.1915
-     - 0.1212
+     - 0.2444
+     - 0.1728
    * - noise_factor_db
-     - 6.497
-     - 5.1
+     - 6.241
+     - 4.965
    * - tuning_slope_mhz_per_v
-     - 417.5
-     - 497.4
-   * - pn_1mhz_dbc
-     - -103.5
-     - -100.3
-   * - fom_dbc
-     - -178.4
-     - -175.7
-   * - c_core_ff
-     - 65.52
-     - 63.82
-   * - c_bank_ff
-     - 126.2
-     - 136.7
-   * - c_varactor_ff
-     - 22.22
-     - 21.32
-   * - c_buffer_ff
-     - 10.69
+     - 382
+     - 441.2
+   * - pushing_mhz_per_ma
+     - -87.3
      - 11.13
+   * - tail_noise_1mhz_pa
+     - 42.46
+     - 38.94
+   * - pn_1mhz_dbc
+     - -106.3
+     - -104.5
+   * - fom_dbc
+     - -181.1
+     - -179.9
+   * - c_core_ff
+     - 66.58
+     - 63.72
+   * - c_bank_ff
+     - 126.3
+     - 136.8
+   * - c_varactor_ff
+     - 22.04
+     - 21.06
+   * - c_buffer_ff
+     - 11.18
+     - 11.48
    * - c_wiring_ff
      - 10
      - 11
    * - g_core_us
-     - -1036
-     - -1425
+     - -922.9
+     - -1267
    * - g_bank_us
-     - 53.31
-     - 80.34
+     - 56.54
+     - 83.91
    * - g_varactor_us
-     - 4.497
-     - 2.09
+     - 73.07
+     - 62.16
    * - g_buffer_us
-     - -45.87
-     - -47.71
+     - -53.91
+     - -55.52
    * - g_wiring_us
-     - 0.01456
-     - 0.007027
+     - 0.01453
+     - 0.01806
 
 The figures carry the benches' names, with the unit as the suffix. The
-frequency error is 0.55% at typical and 0.20% at slow, inside the row's 1%,
-and halving the reference's window step moves its frequency by 0.0014%. The
-model's amplitude is the current-limited estimate, which reads 12% (typical)
-and 19% (slow) below the reference transient's swing. The pair does not steer
-a square wave of the tail current: it draws part of its current from the
-tank's common-mode capacitance, and the core's conductance at the model's
-amplitude is still 1.2 times the tank loss (excess_gain), so the real swing
-grows past the estimate. The phase-noise estimate, whose signal power goes as
-the square of the amplitude, is pessimistic by 1 to 2 dB for that reason.
-The figure of merit (fom_dbc) takes the core's tail current times vdd as its
-power.
+frequency error is 0.18% at typical and 0.19% at slow, inside the row's 1%,
+and halving the reference's window step moves its frequency by at most
+0.0015%. The describing-function amplitude reads 0.10% (typical) and 0.54%
+(slow) from the reference transient's swing, inside the row's 5%. The
+current-limited (2/pi) I_tail R_p and voltage-limited (2 V_ct) swings are
+printed as cross-checks, and at both corners the swing is current-limited. At
+the model's amplitude the core's conductance cancels the tank loss, so
+excess_gain reads 1. The pushing slope is -87.3 MHz/mA at typical and
++11.1 MHz/mA at slow, and the tail's density at 1 MHz is 42.5 and
+38.9 pA/sqrt(Hz). The figure of merit (fom_dbc) takes the core's tail current
+times vdd as its power.
 
 5.3 Phase-noise contributions
 -----------------------------
@@ -568,33 +636,40 @@ path.
      - typical
      - slow
    * - pn_tank_dbc
-     - -115
-     - -109.5
+     - -115.5
+     - -110.6
    * - pn_pair_dbc
-     - -110.7
-     - -107
+     - -111.5
+     - -108.3
    * - pn_tail_dbc
-     - -116.3
-     - -112.8
+     - -117
+     - -114.2
    * - pn_varactor_gates_dbc
-     - -106.1
-     - -103.4
+     - -114.7
+     - -112.3
    * - pn_vbv_dbc
-     - -113
-     - -110.4
+     - -129.7
+     - -128.9
    * - pn_tuning_filter_dbc
-     - -118.5
-     - -115.8
+     - -119.3
+     - -116.9
+   * - pn_pushing_dbc
+     - -111.6
+     - -130.3
    * - pn_1mhz_dbc
-     - -103.5
-     - -100.3
+     - -106.3
+     - -104.5
 
-At slow the estimate of -100.3 dBc/Hz meets the row's -96 dBc/Hz, and the
-stretch goal of -102 dBc/Hz is not met. The varactor gate resistors are the
-largest term, because the tuning slope at vdd/2 is steep. Phase noise against
+At slow the estimate of -104.5 dBc/Hz meets the row's -96 dBc/Hz and the
+stretch goal of -102 dBc/Hz. The pair is now the largest term. The varactor
+gate resistors, at -112.3 dBc/Hz, are held to -110 dBc/Hz by the row
+gate_noise, vbv to -118 dBc/Hz by vbv_noise and the pushing to -112 dBc/Hz by
+pushing_noise, each at slow. vbv's term is the summed share of the bias
+block's devices in one .noise run of the tuning path. At typical the pushing
+(-111.6 dBc/Hz) is the second term after the pair (section 12). Phase noise against
 offset, with each contribution, is drawn in ``doc/phase_noise.png``
 (``python3 -m hoylc.plots noise``, from the model's ``model.json`` of
-the CI run at slow).
+the CI run of commit f45d5da at slow).
 
 .. image:: phase_noise.png
 
@@ -604,9 +679,11 @@ the CI run at slow).
 ``make model-codes`` runs the model against the transistors at band codes 0
 and 7 and vtune = vdd/2, once outside CI. The results are given in the next
 table, from ``make model-codes`` on commit 0ed78f9 with the drawn blocks
-extracted. The model holds within 1% of the transistors at both ends of the
-band plan, and its phase-noise estimate stays within 0.6 dB of code 4 at each
-corner.
+extracted, before the varactor's gate bias, the vbv and vbp filters, the bank
+and buffer settling and the model's describing-function amplitude and
+pushing term. It was not rerun since, so the table shows that model on those
+blocks. The model held within 1% of the transistors at both ends of the band
+plan.
 
 .. list-table::
    :header-rows: 1
@@ -676,17 +753,17 @@ current includes the 50 uA reference.
      - fast
      - slow_bcs
    * - idd_ua
-     - 179.5
-     - 161
-     - 150.4
-     - 206
-     - 166.4
+     - 201.4
+     - 177.8
+     - 164.5
+     - 233.8
+     - 186.8
    * - swing_mvpp
-     - 2e-08
      - 0
-     - 1e-08
-     - 5.9e-07
-     - 6e-08
+     - 0
+     - 0
+     - 0
+     - 4e-08
 
 7. Tuning
 =========
@@ -705,60 +782,61 @@ slope (the span over vdd).
      - fast
      - slow_bcs
    * - 0
-     - 5.242 to 5.403 (134 MHz/V)
-     - 5.097 to 5.246 (138 MHz/V)
-     - 5.114 to 5.265 (140 MHz/V)
-     - 5.332 to 5.501 (127 MHz/V)
-     - 5.414 to 5.576 (150 MHz/V)
+     - 5.238 to 5.404 (139 MHz/V)
+     - 5.094 to 5.245 (140 MHz/V)
+     - 5.110 to 5.263 (142 MHz/V)
+     - 5.335 to 5.513 (135 MHz/V)
+     - 5.409 to 5.577 (156 MHz/V)
    * - 1
-     - 5.327 to 5.496 (141 MHz/V)
-     - 5.190 to 5.347 (145 MHz/V)
-     - 5.205 to 5.364 (147 MHz/V)
-     - 5.407 to 5.582 (132 MHz/V)
-     - 5.494 to 5.662 (156 MHz/V)
+     - 5.323 to 5.497 (145 MHz/V)
+     - 5.187 to 5.345 (147 MHz/V)
+     - 5.201 to 5.362 (149 MHz/V)
+     - 5.410 to 5.596 (141 MHz/V)
+     - 5.489 to 5.664 (163 MHz/V)
    * - 2
-     - 5.416 to 5.593 (147 MHz/V)
-     - 5.288 to 5.454 (153 MHz/V)
-     - 5.301 to 5.468 (155 MHz/V)
-     - 5.485 to 5.667 (138 MHz/V)
-     - 5.577 to 5.753 (163 MHz/V)
+     - 5.412 to 5.595 (152 MHz/V)
+     - 5.285 to 5.452 (155 MHz/V)
+     - 5.296 to 5.466 (158 MHz/V)
+     - 5.489 to 5.683 (147 MHz/V)
+     - 5.573 to 5.756 (170 MHz/V)
    * - 3
-     - 5.511 to 5.696 (154 MHz/V)
-     - 5.393 to 5.568 (162 MHz/V)
-     - 5.403 to 5.580 (164 MHz/V)
-     - 5.566 to 5.755 (143 MHz/V)
-     - 5.664 to 5.848 (170 MHz/V)
+     - 5.507 to 5.699 (160 MHz/V)
+     - 5.388 to 5.566 (164 MHz/V)
+     - 5.398 to 5.578 (167 MHz/V)
+     - 5.572 to 5.774 (153 MHz/V)
+     - 5.661 to 5.852 (177 MHz/V)
    * - 4
-     - 5.609 to 5.803 (162 MHz/V)
-     - 5.504 to 5.689 (171 MHz/V)
-     - 5.511 to 5.698 (173 MHz/V)
-     - 5.651 to 5.849 (150 MHz/V)
-     - 5.756 to 5.947 (177 MHz/V)
+     - 5.606 to 5.808 (168 MHz/V)
+     - 5.500 to 5.687 (174 MHz/V)
+     - 5.506 to 5.696 (176 MHz/V)
+     - 5.658 to 5.869 (160 MHz/V)
+     - 5.753 to 5.954 (186 MHz/V)
    * - 5
-     - 5.711 to 5.915 (170 MHz/V)
-     - 5.619 to 5.815 (182 MHz/V)
-     - 5.623 to 5.821 (183 MHz/V)
-     - 5.738 to 5.944 (156 MHz/V)
-     - 5.849 to 6.049 (185 MHz/V)
+     - 5.709 to 5.921 (177 MHz/V)
+     - 5.614 to 5.812 (184 MHz/V)
+     - 5.618 to 5.820 (187 MHz/V)
+     - 5.746 to 5.967 (167 MHz/V)
+     - 5.848 to 6.057 (194 MHz/V)
    * - 6
-     - 5.819 to 6.034 (179 MHz/V)
-     - 5.742 to 5.951 (193 MHz/V)
-     - 5.743 to 5.952 (194 MHz/V)
-     - 5.830 to 6.045 (163 MHz/V)
-     - 5.949 to 6.158 (193 MHz/V)
+     - 5.819 to 6.042 (186 MHz/V)
+     - 5.737 to 5.949 (196 MHz/V)
+     - 5.739 to 5.953 (198 MHz/V)
+     - 5.840 to 6.071 (175 MHz/V)
+     - 5.949 to 6.169 (204 MHz/V)
    * - 7
-     - 5.933 to 6.158 (188 MHz/V)
-     - 5.873 to 6.094 (205 MHz/V)
-     - 5.870 to 6.091 (205 MHz/V)
-     - 5.925 to 6.149 (169 MHz/V)
-     - 6.051 to 6.269 (202 MHz/V)
+     - 5.933 to 6.169 (196 MHz/V)
+     - 5.867 to 6.092 (208 MHz/V)
+     - 5.866 to 6.093 (210 MHz/V)
+     - 5.938 to 6.179 (183 MHz/V)
+     - 6.053 to 6.283 (213 MHz/V)
 
 Frequency against vtune at every code, at typical and slow, is drawn in
 ``doc/tune.png``, from ``make tune`` on commit 0ed78f9 with the drawn blocks
-extracted. Inside 0.2 V to vdd - 0.2 V, the span a charge pump can reach,
-the fine tuning covers the amounts in the next table. The slope is steepest
-near vdd/2, where the model reads 417 MHz/V at typical and 497 MHz/V at slow
-(section 5.2).
+extracted, before the varactor was resized and its gate bias cut. It was not
+rerun since. Inside 0.2 V to vdd - 0.2 V, the span a charge pump can reach,
+the fine tuning covered the amounts in the next table on those blocks. The
+slope is steepest near vdd/2, where the model now reads 382 MHz/V at typical
+and 441 MHz/V at slow (section 5.2).
 
 .. list-table::
    :header-rows: 1
@@ -817,7 +895,7 @@ near vdd/2, where the model reads 417 MHz/V at typical and 497 MHz/V at slow
 Start-up from the rising edge of en at band code 0 and slow, on the
 extracted blocks, is drawn in ``doc/startup_slow.png``
 (``python3 -m hoylc.plots startup``, from the startup waveform of the CI run
-at slow). Every oscillating bench starts from the same 1 mV differential
+of commit f45d5da at slow). Every oscillating bench starts from the same 1 mV differential
 seed.
 
 .. image:: startup_slow.png
@@ -906,14 +984,15 @@ each block's configuration in the same CI run.
      - 6.17
      - 0
    * - band_bank
-     - 54.5 x 96.7
+     - 61.3 x 113.0
      - Q with every unit in, at least 20: 38.6 (slow)
      - 8.61
      - 0
    * - varactor
-     - 48.1 x 73.0
-     - capacitance change over vtune, at least 33 fF: 33.4 fF (slow_bcs)
-     - 1.44
+     - 56.5 x 61.9
+     - capacitance change over vtune, at least 33 fF: 34.4 fF (slow_bcs);
+       gate bias time constant, at most 5 ns: 4.51 ns (slow)
+     - 1.37
      - 0
 
 The layouts are drawn below (``python3 -m hoylc.layout_plot``).
@@ -934,7 +1013,9 @@ commit cdb5050, with osc's vtune-end runs at 70 ns and each bands point at
 80 ns (since lengthened to 90 ns, design notes 1.24), and before the coil's
 temperature coefficient was corrected (design notes, 1.25). The hot
 crossings therefore carry a coil with less Q than the present model, and the
-cold ones a coil with more. Every row held at every crossing except
+cold ones a coil with more. The crossings and the 40-seed mismatch run below
+also predate the new varactor gate bias, the vbv and vbp filters and the
+bank and buffer settling, and were not rerun since. Every row held at every crossing except
 buffer_drive. The main figures are given in the next table, and the whole
 record is ``doc/crossings.rst``.
 
@@ -1027,7 +1108,7 @@ on the way, with its cause and fix, is kept in the design notes.
 
 1. **Buffer output ratio.** The plan asks the buffer for an output swing of at
    least 0.8 of the tank swing into 40 fF per side, held as the project's row
-   buffer_drive. It reads 0.588 at slow_bcs and 0.588 to 0.692 over the five
+   buffer_drive. It reads 0.591 at slow_bcs and 0.591 to 0.705 over the five
    corners (section 4.1), and stays open in ``signoff/pending``.
    Three recorded attempts (design notes, 1.11) reached at best 0.673 at slow:
    NMOS followers sized in a scratch deck (small-signal gain 0.63 to 0.75),
@@ -1040,16 +1121,18 @@ on the way, with its cause and fix, is kept in the design notes.
    corner. Because the row is open, ``signoff run --release`` of the
    clean clone of commit 0ed78f9 ended SIGNOFF FAIL, with every other check
    passed.
-2. **Phase-noise stretch goal.** The estimate at slow is -100.3 dBc/Hz
-   against the stretch goal of -102 dBc/Hz, which is printed only. The
-   varactor gate resistors are the largest term (section 5.3), because the
-   tuning slope at vdd/2 is near 500 MHz/V at slow. No attempt at the stretch
-   goal was made.
-3. **Model amplitude.** The model's current-limited amplitude reads 5% to 19%
-   below the transistors' swing (sections 5.2 and 5.4), so its phase-noise
-   estimate is pessimistic by up to 2 dB. The model leaves out flicker noise
-   of the core, AM-to-PM conversion and the Groszkowski shift, and counts all
-   of the tail's noise near twice the oscillation frequency.
+2. **Pushing away from slow.** The tail's low-frequency noise reaches the
+   phase through the pushing, whose slope grows as the swing nears its
+   voltage limit. After vbp was filtered, the term reads -130.3 dBc/Hz at
+   slow but -111.6 at typical in the CI run of commit f45d5da, and -109.9 at
+   slow_bcs and -103.5 at fast in model runs on commit eac086b (design notes,
+   1.35), from the core's own tail devices. The phase-noise budget and its row
+   are set at slow.
+3. **Model.** The model's amplitude comes from the core's describing
+   function. Flicker noise reaches it only through the pushing, so the pair's
+   own flicker, the varactor's AM-to-PM conversion and the Groszkowski shift
+   are left out, and the pushing slope read 1.1 to 1.6 dB low against a
+   transistor check at typical and fast (design notes, 1.35).
 4. **Core gain margin.** The pair's gm less gds is 1.7 times the 2.8 mS tank
    loss at slow with the wcs coil, against the plan's factor of 3 (design
    notes, 1.20). The core's own row is set at 1.5.
@@ -1057,7 +1140,18 @@ on the way, with its cause and fix, is kept in the design notes.
    and are simulated from their netlists with estimated wire loads. The coil
    is the project's lumped model, because the kit has no inductor model and
    extraction gives no inductance.
-6. **Kit models.** The kit's nMOS model carries no channel resistance for a
+6. **Slow bias recovery.** vbv and vbp are filtered by 0.3 to 0.5 Mohm into
+   20.7 pF and 5.4 pF, so after power-up they settle with time constants of
+   about 11 us and 2.6 us, and en should rise no sooner than about 60 us
+   after vdd and iref are applied. The varactor gates' own leakage and the
+   charge that the swing pumps into them move vbv by up to 3 mV after each
+   start, which moves the frequency by up to about 1 MHz over some 50 us
+   (design notes, 1.34). The tail comes within 1% of its current 0.3 ns after
+   enable, and its last 0.5 to 0.8% settles over some microseconds (design
+   notes, 1.35). The bank's off nodes and the buffer's gates keep small
+   remainders that settle over some hundreds of nanoseconds (design notes,
+   1.36). None of these is reached by the oscillating benches.
+7. **Kit models.** The kit's nMOS model carries no channel resistance for a
    device used as a varactor, so the varactor's simulated Q (about 170) is too
    high. The coil's substrate network keeps one value at every corner,
    because the kit gives no corner for the substrate resistivity.

@@ -367,7 +367,9 @@ point. With 10 mV across them the ratios are 0.9995 (rhigh) and 1.000 (rppd)
 at typical and at slow, so the kit's resistors do give 4kTR here. A flicker
 term shows only with DC current: 1.008 for rppd with 300 mV across it. rhigh
 therefore suits positions that carry no DC, such as the vbv filter. The deck
-runs at every corner in CI as a printed bench.
+is listed in ``signoff/hoylc.toml`` as a printed bench, which ``signoff
+run`` leaves out because no row reads it, so it runs with ``signoff sim``
+only.
 
 1.33 vbv noise
 --------------
@@ -430,7 +432,15 @@ reaches at fast. The budget of -112 dBc/Hz is set at slow, where it is met
 with 15 dB to spare. At the other corners the remaining density, 35 to
 48 pA/sqrt(Hz), is that of the core's own tail devices, which the bias block
 cannot filter, so the term stays over -112 dBc/Hz at typical, slow_bcs and
-fast, and the total there is -106.2, -105.6 and -102.6 dBc/Hz.
+fast, and the total there is -106.2, -105.6 and -102.6 dBc/Hz. The slope is
+AM-to-PM conversion: the core's capacitance rises with the swing as the tank's
+troughs near vss (about 0.26 MHz per mV of peak at typical), so a change of
+tail current moves the amplitude and then the frequency. At slow the direct
+and the amplitude effects nearly cancel. A transient of the whole oscillator
+with 2% of the tail stepped into ct each way (scratch run, the varactor and
+bias before this change) gave -119.8 MHz/mA at typical and -257.7 MHz/mA at
+fast against the model's -105.5 and -215.0, so the model's term reads 1.1 to
+1.6 dB low there.
 
 1.36 Frequency drift of a 30 ns run
 -----------------------------------
@@ -472,6 +482,27 @@ small remainders that leave through the pass gates and the buffer's gate
 resistors still settle over some hundreds of nanoseconds, which the benches
 do not reach. At slow_cold the pass gates reach 230 kohm, so a band switch
 settles slowly there (not simulated).
+
+1.37 Pushing solve at its drive frequency
+----------------------------------------
+
+The first pushing solve ran one pass at the nominal solution's frequency. At
+typical the 2% push moved the frequency by 3.5e-4, more than the passes'
+agreement of 2e-4, so the model stopped with an error (model, typical). Each
+pushing solve now repeats its pass at its own frequency on the same
+amplitudes until two passes agree, which takes two passes at typical, fast
+and slow_bcs and one at slow and slow_cold.
+
+1.38 Current-limited amplitude
+------------------------------
+
+The model's amplitude (2/pi) I_tail R_p read 19% under the transistors at
+slow (CI run of commit 0ed78f9). At the true swing the pair delivers 23% more
+fundamental current than a square wave of the tail current, because the
+tank's common-mode capacitance on the centre tap supplies part of each
+current peak. The describing-function amplitude includes this, and read within
+0.5% of the reference transient at typical and slow and within 0.9% at every
+corner (model, the varactor and bias before this change).
 
 2. Known model limits
 =====================

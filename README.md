@@ -17,35 +17,42 @@ hoylc is a 5.7 GHz LC voltage-controlled oscillator for the 5 GHz WLAN uplink sy
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the `.ci/run` of commit 0ed78f9 on a clean clone, the run that CI repeats. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. The model rows come from the Python model of frequency, amplitude and phase noise (`python3 -m hoylc.model`), whose phase noise is an estimate built from .noise. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs).
+Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the `.ci/run` of commit f45d5da on a clean clone with an empty HOME, the run that CI repeats. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. The model rows come from the Python model of frequency, amplitude and phase noise (`python3 -m hoylc.model`), whose phase noise is an estimate built from .noise. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs).
 
 | Row | Limit | Figure (worst corner) | Bench | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical, settled tank swing at code 4 | at least 400 mVpp | 1512 mVpp | osc | extracted | met |
-| function, the same at every corner | at least 400 mVpp | 1103 mVpp (slow) | osc | extracted | met |
-| startup, t90 after enable at code 0 | at most 40 ns | 6.18 ns (slow) | startup | extracted | met |
-| startup_mismatch, 10 seeds a corner | at most 40 ns | 6.38 ns (slow) | startup | extracted | met |
-| band_overlap, least adjacent overlap | at least 20 MHz | 55.7 MHz (slow) | bands | extracted | met |
-| band_low, lowest frequency | at most 5.5 GHz | 5.414 GHz (slow_bcs) | bands | extracted | met |
-| band_high, highest frequency | at least 5.9 GHz | 6.091 GHz (slow_cold) | bands | extracted | met |
-| swing, least over codes and vtune ends | at least 400 mVpp | 837 mVpp (slow) | bands | extracted | met |
+| function_typical, settled tank swing at code 4 | at least 400 mVpp | 1454 mVpp | osc | extracted | met |
+| function, the same at every corner | at least 400 mVpp | 1048 mVpp (slow) | osc | extracted | met |
+| startup, t90 after enable at code 0 | at most 40 ns | 6.95 ns (slow) | startup | extracted | met |
+| startup_mismatch, 10 seeds a corner | at most 40 ns | 7.63 ns (slow) | startup | extracted | met |
+| band_overlap, least adjacent overlap | at least 20 MHz | 58.2 MHz (slow) | bands | extracted | met |
+| band_low, lowest frequency | at most 5.5 GHz | 5.409 GHz (slow_bcs) | bands | extracted | met |
+| band_high, highest frequency | at least 5.9 GHz | 6.092 GHz (slow) | bands | extracted | met |
+| swing, least over codes and vtune ends | at least 400 mVpp | 799 mVpp (slow) | bands | extracted | met |
 | power at typical | at most 10 mW | 3.41 mW | osc | extracted | met |
-| phase_noise at slow, code 4 | at most -96 dBc/Hz | -100.3 dBc/Hz | model | model estimate from .noise | met |
-| phase_noise_stretch | at most -102 dBc/Hz | -100.3 dBc/Hz | model | model estimate from .noise | missed, printed only |
-| model_frequency, model against transistors | at most 1% | 0.55% (typical), 0.20% (slow) | model | model and extracted | met |
-| buffer_drive (project), output over tank swing | at least 0.8 | 0.588 (slow_bcs) | osc | extracted | open, unmet after three attempts |
-| buffer_swing (project), output swing | at least 400 mVpp | 675 mVpp (slow) | osc | extracted | met |
-| device_stress (project), any two MOS terminals, settled runs | at most 1.6 V | 1.49 V (fast) | osc | extracted | met |
-| enable_stress (project), the same through enable | at most 1.6 V | 1.44 V (fast) | startup | extracted | met |
-| vtune_ripple (project), vtune pin behind 1 kohm | at most 10 mVpp | 7.4 mVpp (fast) | osc | extracted | met |
-| powerdown_swing (project), en held low, code 7 | at most 1 mVpp | 5.9e-7 mVpp (fast) | pd | extracted | met |
-| reference_step (project), model reference with its step halved | at most 0.05% | 0.0014% (slow) | model | extracted | met |
+| phase_noise at slow, code 4 | at most -96 dBc/Hz | -104.5 dBc/Hz | model | model estimate from .noise | met |
+| phase_noise_stretch | at most -102 dBc/Hz | -104.5 dBc/Hz | model | model estimate from .noise | met, printed only |
+| model_frequency, model against transistors | at most 1% | 0.18% (typical), 0.19% (slow) | model | model and extracted | met |
+| model_amplitude (project), describing function against transistors | at most 5% | 0.10% (typical), 0.54% (slow) | model | model and extracted | met |
+| gate_noise (project), varactor gate resistors at slow | at most -110 dBc/Hz | -112.3 dBc/Hz | model | model estimate from .noise | met |
+| vbv_noise (project), filtered vbv at slow | at most -118 dBc/Hz | -128.9 dBc/Hz | model | model estimate from .noise | met |
+| pushing_noise (project), tail noise through the pushing at slow | at most -112 dBc/Hz | -130.3 dBc/Hz | model | model estimate from .noise | met |
+| vbv_leakage (project), drop across the vbv filter resistor | at most 2 mV | 0.0004 mV (slow_cold) | bias | schematic | met |
+| buffer_drive (project), output over tank swing | at least 0.8 | 0.591 (slow_bcs) | osc | extracted | open, unmet after three attempts |
+| buffer_swing (project), output swing | at least 400 mVpp | 668 mVpp (slow) | osc | extracted | met |
+| device_stress (project), any two MOS terminals, settled runs | at most 1.6 V | 1.47 V (fast) | osc | extracted | met |
+| enable_stress (project), the same through enable | at most 1.6 V | 1.41 V (fast) | startup | extracted | met |
+| vtune_ripple (project), vtune pin behind 1 kohm | at most 10 mVpp | 7.1 mVpp (fast) | osc | extracted | met |
+| powerdown_swing (project), en held low, code 7 | at most 1 mVpp | 4e-8 mVpp (slow_bcs) | pd | extracted | met |
+| reference_step (project), model reference with its step halved | at most 0.05% | 0.0015% (slow) | model | extracted | met |
 
 In this table "extracted" means that the core, the band bank and the varactor are their extracted layouts, while the bias block, the buffer and the coil are netlists.
 
+At slow the phase-noise terms are, in dBc/Hz at 1 MHz: pair -108.3, tank -110.6, varactor gates -112.3, tail -114.2, tuning filter -116.9, vbv -128.9 and pushing -130.3 (model, same run). Away from slow the pushing grows as the swing nears its voltage limit: -111.6 dBc/Hz at typical in the same run, and -109.9 at slow_bcs and -103.5 at fast in model runs at those corners outside CI on commit eac086b, before the bank and buffer settling change (datasheet, known limits).
+
 The datasheet, `doc/datasheet.rst`, gives every row at each corner, the model and its phase-noise contributions, power-down current, tuning range and slope at each code, output swing, the coil at each corner, the curves, the layouts, the corner crossings and mismatch, and the known limits. The design notes (`doc/design_notes.rst`) keep each failure met with its cause and fix, and the design review (`doc/design_review.rst`) each finding with the run that covers it.
 
-The whole of `.ci/run` on a clean clone of commit 0ed78f9 took 2400 s of wall time on 8 cores. Two `make tune` simulations ran beside it for most of that time. `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts, and the phase-noise stretch goal, which is printed only. `signoff run signoff/hoylc.toml --release` was run once on the same clean clone and ended SIGNOFF FAIL after 1994 s: a release allows no open row, and buffer_drive is open with no `out_of_reach` record in the locked limits file. Its lock, its faults (2 of 2) and every other row passed.
+The whole of `.ci/run` on the clean clone of commit f45d5da took 1811 s of wall time on 8 cores, with nothing else running beside it: the README's run command, pytest (243 passed), and the sign-off of every configuration, of which the whole oscillator's rows took 987 s and its two planted faults 657 s, most of it in the model's two runs for the coil fault. That misses the aim of 25 minutes. `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts. The crossings record and the 40-seed mismatch run predate this design's varactor, bias, bank and buffer, and `signoff run --release` was not run on it; the last release run, on commit 0ed78f9, ended SIGNOFF FAIL only because buffer_drive is open.
 
 hoylc has no logic, so the specification's logic rows and its planted logic fault do not apply. Its planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, which moves the model's frequency error past model_frequency), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
 
@@ -53,7 +60,7 @@ hoylc has no logic, so the specification's logic rows and its planted logic faul
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
-    make install run     # installs the Python package, simulates the oscillator at typical and prints its figures
+    make install run     # installs the Python package, draws the blocks, simulates the oscillator at typical and prints its figures
     make install test    # installs the Python package, then runs pytest and the sign-off of every configuration
 
 `make test` is the test command that CI runs. Other targets are `make layout` (writes the GDS of the drawn blocks under `build/layout`), `make crossings` (every bench at the corner crossings, recorded in `doc/crossings.rst`), `make mismatch` (start-up over 40 mismatch seeds at each corner of its row), `make seed` (start-up with the seed halved and doubled), `make tune` (frequency against vtune at every band code, typical and slow), `make model-codes` (the model against the transistors at band codes 0 and 7) and `make inductor` (regenerates `netlist/inductor.spice` from the spiral model).
