@@ -22,12 +22,15 @@ tran 4p 45n 30n 4p
 wrdata osc.txt all
 
 * vtune ends, for device stress only, each run to a settled state
+* reset drops the nointernals choice, so it is given again before each run.
 alterparam tune = 0
 reset
+save nointernals
 tran 4p 40n 25n 4p
 wrdata osc_tune_lo.txt all
 alterparam tune = 1
 reset
+save nointernals
 tran 4p 40n 25n 4p
 wrdata osc_tune_hi.txt all
 .endc
