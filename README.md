@@ -52,7 +52,7 @@ At slow the phase-noise terms are, in dBc/Hz at 1 MHz: pair -108.3, tank -110.6,
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner, the model and its phase-noise contributions, power-down current, tuning range and slope at each code, output swing, the coil at each corner, the curves, the layouts, the corner crossings and mismatch, and the known limits. The design notes (`doc/design_notes.rst`) keep each failure met with its cause and fix, and the design review (`doc/design_review.rst`) each finding with the run that covers it.
 
-The whole of `.ci/run` on the clean clone of commit f45d5da took 1811 s of wall time on 8 cores, with nothing else running beside it: the README's run command, pytest (243 passed), and the sign-off of every configuration, of which the whole oscillator's rows took 987 s and its two planted faults 657 s, most of it in the model's two runs for the coil fault. That misses the aim of 25 minutes. `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts. The crossings record and the 40-seed mismatch run predate this design's varactor, bias, bank and buffer, and `signoff run --release` was not run on it; the last release run, on commit 0ed78f9, ended SIGNOFF FAIL only because buffer_drive is open.
+The whole of `.ci/run` on the clean clone of commit f45d5da took 1811 s of wall time on 8 cores, with nothing else running beside it: the README's run command, pytest (243 passed), and the sign-off of every configuration, of which the whole oscillator's rows took 987 s and its two planted faults 657 s, most of it in the model's two runs for the coil fault. That misses the aim of 25 minutes. A second clean-clone run, of commit 5506bcb, whose only change to a bench keeps the osc bench's vtune-end waveforms to node voltages, exited 0 after 1803 s with the same figures (its run folder 2.6 GB against 3.4 GB). `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts. The crossings record and the 40-seed mismatch run predate this design's varactor, bias, bank and buffer, and `signoff run --release` was not run on it; the last release run, on commit 0ed78f9, ended SIGNOFF FAIL only because buffer_drive is open.
 
 hoylc has no logic, so the specification's logic rows and its planted logic fault do not apply. Its planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, which moves the model's frequency error past model_frequency), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
 
