@@ -46,14 +46,22 @@ test: pytest signoff
 pytest: inductor
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, each in its own folder, because the
+# drawn blocks' runs are short and fill the cores that the oscillator's long
+# benches leave idle. Each log is printed whole once every run has ended.
 signoff: inductor layout
-	@mkdir -p build; for config in $(CONFIGS); do \
+	@mkdir -p build; rm -f build/signoff-*.status; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; } & \
+	done; wait; \
+	result=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  cat build/signoff-$$name.log; \
+	  status=$$(cat build/signoff-$$name.status 2>/dev/null || echo 1); \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || result=1; \
+	  [ "$$status" = 0 ] || result=1; \
+	done; exit $$result
 
 # Design-review runs, recorded in doc/design_review.rst
 seed: inductor layout

@@ -504,6 +504,23 @@ current peak. The describing-function amplitude includes this, and read within
 0.5% of the reference transient at typical and slow and within 0.9% at every
 corner (model, the varactor and bias before this change).
 
+1.39 CI time of the coil fault
+------------------------------
+
+The clean-clone CI run of commit f45d5da took 1811 s on 8 cores, over its 25
+minutes. Its faults stage took 657 s, most of it the coil fault
+coil_shunt_miswired, which failed the row model_frequency and so reran the
+whole model with both reference transients at typical and slow. The coil
+netlist is now held directly against the spiral equations that the model uses:
+the coil bench runs an .ac of the committed netlist from 5.3 to 6.2 GHz at each
+corner and prints the largest difference of its differential L and Q from the
+model (row coil_netlist, at most 0.5%). The committed netlist reads 5.2e-5% at
+every corner, and the planted slip reads 7.1% at slow (``signoff sim`` on a
+copy with the patch). The fault now fails that row, and each of its five runs
+takes under a second. The configurations of the whole oscillator and of the
+drawn blocks also run side by side, so the drawn blocks' short runs use the
+cores that the long benches leave idle.
+
 2. Known model limits
 =====================
 

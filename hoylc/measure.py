@@ -5,7 +5,7 @@
 
 Run as the post step of a bench, from the project's root:
 
-    python3 -m hoylc.measure osc|startup|bands|tune|pd [--dir RUN_FOLDER]
+    python3 -m hoylc.measure osc|startup|bands|tune|pd|coil [--dir RUN_FOLDER]
 
 It prints ``name = value`` lines, or ``Error: ...`` and no figure where a
 quantity has not settled or a waveform is missing or garbled.
@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hoylc import stress
+from hoylc import extract, spiral, stress
 from hoylc.waveform import (MeasureError, frequency, mean, peak_to_peak, read_table,
                             rising_crossings, vector, window)
 
@@ -38,6 +38,8 @@ BAND_CODES = range(8)
 TUNE_CODES = range(8)
 TUNE_MARGIN_V = 0.2                 # charge pump headroom at each rail
 TUNE_ENDS = ("lo", "hi")
+
+COIL_BAND_HZ = (5.3e9, 6.2e9)      # every band code's range at every corner, with margin
 
 
 # ---------------------------------------------------------------------------
@@ -236,6 +238,58 @@ def tune(folder, roots, spacing_ns):
     return figures, []
 
 
+def corner_value(name):
+    """A corner setting that signoff passes to the post step, as a number."""
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set, so the corner is unknown")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} = {text!r} is not a number") from None
+
+
+def coil(folder, roots, spacing_ns):
+    """The coil netlist's differential L and Q against the spiral model at the corner.
+
+    The model builds its tank from the spiral equations and the transistor
+    benches from the committed netlist, so the two must agree over the bands.
+    """
+    try:
+        frequency, netlist_y = extract.read_wrdata(Path(folder) / "coil.txt")
+    except extract.FormatError as error:
+        raise MeasureError(str(error)) from None
+    if frequency[0] > COIL_BAND_HZ[0] or frequency[-1] < COIL_BAND_HZ[1]:
+        raise MeasureError(f"the sweep {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
+                           f"does not span the bands")
+    temperature = corner_value("SIGNOFF_TEMP")
+    sheet = corner_value("SIGNOFF_TOPMETAL2_SHEET")
+    values = spiral.elements(spiral.DESIGN, spiral.Stack(sheet_resistance=sheet))
+    model_y = spiral.y_matrix(values, frequency, temperature)
+
+    netlist_l, netlist_q = extract.differential(frequency, netlist_y)
+    model_l, model_q = extract.differential(frequency, model_y)
+    band = (frequency >= COIL_BAND_HZ[0]) & (frequency <= COIL_BAND_HZ[1])
+    l_error = np.abs(netlist_l[band] / model_l[band] - 1)
+    q_error = np.abs(netlist_q[band] / model_q[band] - 1)
+    if not (np.all(np.isfinite(l_error)) and np.all(np.isfinite(q_error))):
+        raise MeasureError("the netlist or the model gives no finite L or Q over the bands")
+
+    design = spiral.DESIGN_FREQUENCY
+    figures = {
+        "l_diff_nh": extract.at(frequency, netlist_l, design) * 1e9,
+        "q_diff": extract.at(frequency, netlist_q, design),
+        "model_l_diff_nh": extract.at(frequency, model_l, design) * 1e9,
+        "model_q_diff": extract.at(frequency, model_q, design),
+        "l_error_pct": float(np.max(l_error)) * 100,
+        "q_error_pct": float(np.max(q_error)) * 100,
+        "error_pct": float(max(np.max(l_error), np.max(q_error))) * 100,
+    }
+    notes = [f"L and Q at {design / 1e9:g} GHz, errors the largest over "
+             f"{COIL_BAND_HZ[0] / 1e9:g} to {COIL_BAND_HZ[1] / 1e9:g} GHz"]
+    return figures, notes
+
+
 def report(figures, notes):
     """Notes, then each figure as the ``name = value`` line that signoff reads."""
     for note in notes:
@@ -244,7 +298,7 @@ def report(figures, notes):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"osc": osc, "startup": startup, "bands": bands, "tune": tune, "pd": pd}
+BENCHES = {"osc": osc, "startup": startup, "bands": bands, "tune": tune, "pd": pd, "coil": coil}
 
 
 # ---------------------------------------------------------------------------

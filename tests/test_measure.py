@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hoylc import measure, stress
+from hoylc import measure, spiral, stress
 from hoylc.waveform import MeasureError, frequency, peak_to_peak, read_table, rising_crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -174,7 +174,7 @@ def test_missing_include_fails(tmp_path):
 # Command line
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", ["osc", "startup", "bands", "pd"])
+@pytest.mark.parametrize("bench", ["osc", "startup", "bands", "pd", "coil"])
 def test_command_fails_clearly_without_waveforms(tmp_path, bench):
     done = subprocess.run([sys.executable, "-m", "hoylc.measure", bench, "--dir", str(tmp_path)],
                           capture_output=True, text=True, cwd=Path(__file__).parents[1])
@@ -324,3 +324,79 @@ def test_tune_names_points_by_their_step_and_takes_the_inner_span(tmp_path):
     assert figures["f_c7_1200mv_ghz"] == pytest.approx(6.24, abs=1e-3)
     assert figures["span_c4_mhz"] == pytest.approx(240, abs=1)
     assert figures["inner_span_c4_mhz"] == pytest.approx(160, abs=1)
+
+
+# ---------------------------------------------------------------------------
+# Coil
+# ---------------------------------------------------------------------------
+
+def write_coil(path, frequency, y):
+    header = ["frequency"] + [name for name in ("y11", "y12", "y21", "y22") for _ in range(2)]
+    rows = []
+    for point, matrix in zip(frequency, y):
+        words = [point]
+        for row, col in ((0, 0), (0, 1), (1, 0), (1, 1)):
+            words += [matrix[row, col].real, matrix[row, col].imag]
+        rows.append(" ".join(f"{value:.15e}" for value in words))
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def model_y(frequency, sheet, temperature):
+    values = spiral.elements(spiral.DESIGN, spiral.Stack(sheet_resistance=sheet))
+    return spiral.y_matrix(values, frequency, temperature)
+
+
+@pytest.fixture
+def slow_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_TOPMETAL2_SHEET", "0.015")
+
+
+def test_coil_that_is_the_model_reads_no_error(tmp_path, slow_corner):
+    frequency = np.linspace(5.3e9, 6.2e9, 31)
+    write_coil(tmp_path / "coil.txt", frequency, model_y(frequency, 0.015, 85))
+    figures, _ = measure.coil(tmp_path, [], 10.0)
+    assert figures["error_pct"] < 1e-6
+    assert figures["q_diff"] == pytest.approx(figures["model_q_diff"], rel=1e-9)
+
+
+def test_coil_admittance_one_percent_high_reads_its_inductance_error(tmp_path, slow_corner):
+    # Y scaled by 1.01 scales Z by 1 / 1.01: L is 0.990% low and Q is unchanged
+    frequency = np.linspace(5.3e9, 6.2e9, 31)
+    write_coil(tmp_path / "coil.txt", frequency, 1.01 * model_y(frequency, 0.015, 85))
+    figures, _ = measure.coil(tmp_path, [], 10.0)
+    assert figures["l_error_pct"] == pytest.approx(100 * (1 - 1 / 1.01), rel=1e-6)
+    assert figures["q_error_pct"] < 1e-6
+    assert figures["error_pct"] == pytest.approx(figures["l_error_pct"])
+
+
+def test_coil_at_another_corner_than_the_netlist_reads_an_error(tmp_path, slow_corner):
+    frequency = np.linspace(5.3e9, 6.2e9, 31)
+    write_coil(tmp_path / "coil.txt", frequency, model_y(frequency, 0.011, 27))
+    figures, _ = measure.coil(tmp_path, [], 10.0)
+    assert figures["q_error_pct"] > 10
+
+
+def test_coil_sweep_short_of_the_bands_fails(tmp_path, slow_corner):
+    frequency = np.linspace(5.5e9, 6.2e9, 31)
+    write_coil(tmp_path / "coil.txt", frequency, model_y(frequency, 0.015, 85))
+    with pytest.raises(MeasureError, match="does not span"):
+        measure.coil(tmp_path, [], 10.0)
+
+
+@pytest.mark.parametrize("unset, value", [("SIGNOFF_TEMP", None), ("SIGNOFF_TOPMETAL2_SHEET", "wcs")])
+def test_coil_without_its_corner_fails(tmp_path, slow_corner, monkeypatch, unset, value):
+    frequency = np.linspace(5.3e9, 6.2e9, 31)
+    write_coil(tmp_path / "coil.txt", frequency, model_y(frequency, 0.015, 85))
+    if value is None:
+        monkeypatch.delenv(unset)
+    else:
+        monkeypatch.setenv(unset, value)
+    with pytest.raises(MeasureError, match=unset):
+        measure.coil(tmp_path, [], 10.0)
+
+
+def test_coil_garbled_table_fails(tmp_path, slow_corner):
+    (tmp_path / "coil.txt").write_text("frequency y11 y11\n5.3e9 1 zz\n6.2e9 1 2\n")
+    with pytest.raises(MeasureError, match="non-numeric"):
+        measure.coil(tmp_path, [], 10.0)
