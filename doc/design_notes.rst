@@ -521,6 +521,12 @@ takes under a second. The configurations of the whole oscillator and of the
 drawn blocks also run side by side, so the drawn blocks' short runs use the
 cores that the long benches leave idle.
 
+The first clean-clone run with the coil bench (commit e71a8b0) ended SIGNOFF
+FAIL. signoff stops a row whose deck never uses the corner's supply, and the
+coil has none, so the fault could catch nothing either. The row now gives that
+reason, and signoff then runs it. That run took 1349 s of wall time and 8043 s
+of CPU time, with the whole oscillator's rows at 1054 s and its faults at 174 s.
+
 2. Known model limits
 =====================
 
