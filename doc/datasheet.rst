@@ -149,16 +149,17 @@ extraction rules).
 
 Every row of the specification and of the project is given in the next table
 with its limit and its figure at each corner, from the clean-clone CI run of
-commit f45d5da (``signoff run signoff/hoylc.toml`` in ``.ci/run``). A row
-held at fewer
-corners reads "not run" at the others, and a mismatch row gives its worst
-seed. The model rows come from the Python model (section 5), whose block
-simulations and reference transient use the same netlists as the other rows.
-signoff labels a figure "schematic" while any block is simulated from its
-netlist: in every such run the core, the band bank and the varactor are their
-extracted layouts, and only the bias block, the buffer and the coil are
-netlists. The table is printed by ``python3 -m hoylc.tables rows`` from the
-run's ``values.csv``.
+commit e128c76 (``signoff run signoff/hoylc.toml`` in ``.ci/run``). The
+figures of that run in the tables of sections 4 to 7 were compared with those
+of the earlier CI run of commit f45d5da and are the same, because the circuits
+did not change between the two. A row held at fewer corners reads "not run" at
+the others, and a mismatch row gives its worst seed. The model rows come from
+the Python model (section 5), whose block simulations and reference transient
+use the same netlists as the other rows. signoff labels a figure "schematic"
+while any block is simulated from its netlist: in every such run the core, the
+band bank and the varactor are their extracted layouts, and only the bias
+block, the buffer and the coil are netlists. The table is printed by
+``python3 -m hoylc.tables rows`` from the run's ``values.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +348,14 @@ run's ``values.csv``.
      - not run
      - not run
      - model and schematic
+   * - coil_netlist
+     - at most 0.5 %
+     - 5.197e-05
+     - 5.208e-05
+     - 5.2e-05
+     - 5.189e-05
+     - 5.194e-05
+     - configured
    * - vbv_leakage
      - at most 2 mV
      - 0.0003475
@@ -669,7 +678,8 @@ block's devices in one .noise run of the tuning path. At typical the pushing
 (-111.6 dBc/Hz) is the second term after the pair (section 12). Phase noise against
 offset, with each contribution, is drawn in ``doc/phase_noise.png``
 (``python3 -m hoylc.plots noise``, from the model's ``model.json`` of
-the CI run of commit f45d5da at slow).
+the CI run of commit e128c76 at slow, which draws the same file as that of
+commit f45d5da).
 
 .. image:: phase_noise.png
 
@@ -895,8 +905,8 @@ and 441 MHz/V at slow (section 5.2).
 Start-up from the rising edge of en at band code 0 and slow, on the
 extracted blocks, is drawn in ``doc/startup_slow.png``
 (``python3 -m hoylc.plots startup``, from the startup waveform of the CI run
-of commit f45d5da at slow). Every oscillating bench starts from the same 1 mV differential
-seed.
+of commit e128c76 at slow, which draws the same file as that of commit
+f45d5da). Every oscillating bench starts from the same 1 mV differential seed.
 
 .. image:: startup_slow.png
 
@@ -956,6 +966,11 @@ Its figures at each corner are given in the next table (spiral model,
      - 3.232
      - 11.43
      - 21.05
+
+The committed netlist is held to this model by the row coil_netlist. The coil
+bench runs an .ac of the netlist from 5.3 to 6.2 GHz at each corner, and the
+largest difference of its differential L and Q from the model's reads
+5.2e-5% at every corner (limit 0.5%, CI run of commit e128c76).
 
 .. image:: coil_corners.png
 
@@ -1124,7 +1139,7 @@ on the way, with its cause and fix, is kept in the design notes.
 2. **Pushing away from slow.** The tail's low-frequency noise reaches the
    phase through the pushing, whose slope grows as the swing nears its
    voltage limit. After vbp was filtered, the term reads -130.3 dBc/Hz at
-   slow but -111.6 at typical in the CI run of commit f45d5da, and -109.9 at
+   slow but -111.6 at typical in the CI run of commit e128c76, and -109.9 at
    slow_bcs and -103.5 at fast in model runs on commit eac086b (design notes,
    1.35), from the core's own tail devices. The phase-noise budget and its row
    are set at slow.

@@ -288,9 +288,9 @@ others name their run.
        time constant 3.1 to 4.5 ns (design notes, 1.29).
      - The row varactor_bias_tau of the varactor's own configuration, the
        model's varactor term held by the row gate_noise, and the CI wall
-       time. The bands points fell from 90 ns to 30 ns once the bank's off
-       nodes and the buffer's gate bias were made to settle as well (design
-       notes, 1.36).
+       time (1274 s on a clean clone of commit e128c76). The bands points fell
+       from 90 ns to 30 ns once the bank's off nodes and the buffer's gate
+       bias were made to settle as well (design notes, 1.36).
    * - H2
      - The model's current-limited amplitude read 19% under the
        transistors' swing at slow, and the model had no pushing term.
@@ -338,3 +338,35 @@ others name their run.
 
 The findings G1, G2, G3 and G5 concern the amplitude-control mode, which is not
 built yet, and stay open.
+
+5. Review of the landed fixed mode
+==================================
+
+The landed fixed mode and the plan of the amplitude-control mode were read
+again, with a clean-clone run measured for its CPU time. Of the findings of
+that reading, J1, J3, J4 and J5 concern the amplitude-control mode, which is
+not built yet, and stay open. J2 is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J2
+     - CI took 1811 s of wall time on 8 cores and 3.0 CPU-hours, because the
+       coil's planted fault reran the whole model with its reference
+       transients at typical and slow.
+     - medium
+     - The coil fault fails the row coil_netlist, an .ac of the coil netlist
+       against the spiral equations that the model uses, in about a second
+       (design notes, 1.39). ``.ci/run`` prints its CPU time beside its wall
+       time. The model is not split into two command benches yet. The locked
+       rows phase_noise and model_frequency both read the bench ``model``,
+       so the split needs the lock to name the reference bench in
+       model_frequency, and it stays open with the amplitude-control work.
+     - ``.ci/run`` on a clean clone of commit e128c76: 1274 s of wall time
+       and 7342 s of CPU time, faults stage 174 s (CI).

@@ -17,7 +17,7 @@ hoylc is a 5.7 GHz LC voltage-controlled oscillator for the 5 GHz WLAN uplink sy
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the `.ci/run` of commit f45d5da on a clean clone with an empty HOME, the run that CI repeats. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. The model rows come from the Python model of frequency, amplitude and phase noise (`python3 -m hoylc.model`), whose phase noise is an estimate built from .noise. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs).
+Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the `.ci/run` of commit e128c76 on a clean clone with an empty HOME, the run that CI repeats. Its figures equal those of the earlier CI run of commit f45d5da, because the circuits did not change between the two. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. The model rows come from the Python model of frequency, amplitude and phase noise (`python3 -m hoylc.model`), whose phase noise is an estimate built from .noise. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs).
 
 | Row | Limit | Figure (worst corner) | Bench | Netlist | Status |
 |---|---|---|---|---|---|
@@ -45,6 +45,7 @@ Every figure below comes from one whole `signoff run signoff/hoylc.toml` in the 
 | vtune_ripple (project), vtune pin behind 1 kohm | at most 10 mVpp | 7.1 mVpp (fast) | osc | extracted | met |
 | powerdown_swing (project), en held low, code 7 | at most 1 mVpp | 4e-8 mVpp (slow_bcs) | pd | extracted | met |
 | reference_step (project), model reference with its step halved | at most 0.05% | 0.0015% (slow) | model | extracted | met |
+| coil_netlist (project), coil netlist's L and Q against the spiral model, 5.3 to 6.2 GHz | at most 0.5% | 5.2e-5% (every corner) | coil | coil netlist in .ac | met |
 
 In this table "extracted" means that the core, the band bank and the varactor are their extracted layouts, while the bias block, the buffer and the coil are netlists.
 
@@ -52,9 +53,9 @@ At slow the phase-noise terms are, in dBc/Hz at 1 MHz: pair -108.3, tank -110.6,
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner, the model and its phase-noise contributions, power-down current, tuning range and slope at each code, output swing, the coil at each corner, the curves, the layouts, the corner crossings and mismatch, and the known limits. The design notes (`doc/design_notes.rst`) keep each failure met with its cause and fix, and the design review (`doc/design_review.rst`) each finding with the run that covers it.
 
-The whole of `.ci/run` on the clean clone of commit f45d5da took 1811 s of wall time on 8 cores, with nothing else running beside it: the README's run command, pytest (243 passed), and the sign-off of every configuration, of which the whole oscillator's rows took 987 s and its two planted faults 657 s, most of it in the model's two runs for the coil fault. That misses the aim of 25 minutes. A second clean-clone run, of commit 5506bcb, whose only change to a bench keeps the osc bench's vtune-end waveforms to node voltages, exited 0 after 1803 s with the same figures (its run folder 2.6 GB against 3.4 GB). `.ci/run` prints its own wall time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts. The crossings record and the 40-seed mismatch run predate this design's varactor, bias, bank and buffer, and `signoff run --release` was not run on it; the last release run, on commit 0ed78f9, ended SIGNOFF FAIL only because buffer_drive is open.
+The whole of `.ci/run` on the clean clone of commit e128c76 took 1274 s of wall time and 7342 s of CPU time (user and system, children included) on 8 cores, with nothing else running beside it: the README's run command, pytest (253 passed), and the sign-off of every configuration, the four side by side, of which the whole oscillator's rows took 973 s and its two planted faults 174 s. Both are within the aims of 25 minutes and 3 CPU-hours. The coil fault now fails the coil row in about a second, where on commit f45d5da it reran the model with its reference transients at two corners and CI took 1811 s. `.ci/run` prints its wall and CPU time at its end. Open items, each with its reason, are listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet after three attempts. The crossings record and the 40-seed mismatch run predate this design's varactor, bias, bank and buffer, and `signoff run --release` was not run on it; the last release run, on commit 0ed78f9, ended SIGNOFF FAIL only because buffer_drive is open.
 
-hoylc has no logic, so the specification's logic rows and its planted logic fault do not apply. Its planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, which moves the model's frequency error past model_frequency), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
+hoylc has no logic, so the specification's logic rows and its planted logic fault do not apply. Its planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, caught by coil_netlist at 7.1 to 7.2%, because it parts the netlist from the spiral equations that the model uses), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
 
 ## Set-up and use
 
@@ -72,7 +73,7 @@ The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT/ihp
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block, the top level `hoylc.spice`, and `inductor.spice`, which `python3 -m hoylc.spiral` generates |
-| `benches/` | ngspice decks of the whole oscillator (osc, pd, startup, bands, tune) and of each block; the model bench is a command (`python3 -m hoylc.model`) |
+| `benches/` | ngspice decks of the whole oscillator (osc, pd, startup, bands, tune), of each block and of the coil; the model bench is a command (`python3 -m hoylc.model`) |
 | `layout/` | one Magic Tcl script a drawn block (vco_core, band_bank, varactor) |
 | `hoylc/` | spiral model, L and Q extraction, oscillator model, waveform measures of the benches, terminal stress, the layout rule script, datasheet curves and tables, layout plots and the crossings record |
 | `signoff/` | sign-off configurations (the whole oscillator, each drawn block, the crossings), the copy of the locked limits, and the open items |
