@@ -264,8 +264,7 @@ def coil(folder, roots, spacing_ns):
                            f"does not span the bands")
     temperature = corner_value("SIGNOFF_TEMP")
     sheet = corner_value("SIGNOFF_TOPMETAL2_SHEET")
-    values = spiral.elements(spiral.DESIGN, spiral.Stack(sheet_resistance=sheet))
-    model_y = spiral.y_matrix(values, frequency, temperature)
+    model_y = spiral.corner_y(frequency, temperature, sheet)
 
     netlist_l, netlist_q = extract.differential(frequency, netlist_y)
     model_l, model_q = extract.differential(frequency, model_y)

@@ -148,9 +148,7 @@ def differential_admittance(y):
 
 def coil_admittance(frequency, temperature, sheet):
     """Differential admittance of the spiral model at a corner."""
-    stack = spiral.Stack(sheet_resistance=sheet)
-    values = spiral.elements(spiral.DESIGN, stack)
-    result = differential_admittance(spiral.y_matrix(values, frequency, temperature))
+    result = differential_admittance(spiral.corner_y(frequency, temperature, sheet))
     return complex(result[0]) if np.ndim(frequency) == 0 else result
 
 

@@ -103,8 +103,7 @@ def coil(out, limits=LIMITS):
     frequency = np.linspace(COIL_START_HZ, COIL_STOP_HZ, COIL_POINTS)
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
     for name, temperature, sheet in coil_corners(limits):
-        values = spiral.elements(spiral.DESIGN, spiral.Stack(sheet_resistance=sheet))
-        y = spiral.y_matrix(values, frequency, temperature=temperature)
+        y = spiral.corner_y(frequency, temperature, sheet)
         inductance, quality = extract.differential(frequency, y)
         label = f"{name}, {temperature:g} C, {sheet:g} ohm/sq"
         left.plot(frequency / 1e9, inductance * 1e9, linewidth=1, label=label)

@@ -297,6 +297,11 @@ def y_matrix(values, frequencies, temperature=TNOM):
     return result
 
 
+def corner_y(frequencies, temperature, sheet):
+    """Two-port Y of the chosen coil at a corner's temperature and TopMetal2 sheet resistance."""
+    return y_matrix(elements(DESIGN, Stack(sheet_resistance=sheet)), frequencies, temperature)
+
+
 def sweep(geometry=None, stack=Stack(), start=0.1e9, stop=40e9, points=400,
           temperature=TNOM):
     """Frequency, then (L, Q) single-ended and differential, for plotting."""

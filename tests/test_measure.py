@@ -342,8 +342,7 @@ def write_coil(path, frequency, y):
 
 
 def model_y(frequency, sheet, temperature):
-    values = spiral.elements(spiral.DESIGN, spiral.Stack(sheet_resistance=sheet))
-    return spiral.y_matrix(values, frequency, temperature)
+    return spiral.corner_y(frequency, temperature, sheet)
 
 
 @pytest.fixture
