@@ -87,9 +87,10 @@ model-codes: inductor layout
 	cat build/model-codes/*.log
 
 # Corner crossings, once outside CI, recorded in doc/crossings.rst
-# Each crossing runs in its own folder on one core; the record keeps failures too.
+# Each crossing runs in its own folder on one core; the record keeps failures
+# too, and names the commit that was run (marked dirty for uncommitted changes).
 CROSSINGS        := ss_cold_typ ff_hot_low tt_high_cold slow_bcs fast_wcs
-CROSSING_BENCHES := core bias bank varactor buffer osc pd startup bands
+CROSSING_BENCHES := core bias bank varactor buffer coil osc pd startup bands
 
 crossings: inductor layout
 	@mkdir -p build/crossings
@@ -97,18 +98,23 @@ crossings: inductor layout
 	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
 	done; wait
-	$(PYTHON) -m hoylc.crossings build/crossings $(CROSSINGS) > build/crossings/record.rst
+	$(PYTHON) -m hoylc.crossings --run "$$(git describe --always --dirty)" build/crossings $(CROSSINGS) > build/crossings/record.rst
 	mv build/crossings/record.rst doc/crossings.rst
 
-# Start-up over 40 mismatch seeds at each corner of the row, once outside CI
+# Start-up over 40 mismatch seeds at each corner of the row, and the bands
+# over 10 seeds at slow, where the bank's and the varactor's mismatch moves
+# adjacent codes apart, once outside CI, side by side on 8 cores.
 MISMATCH_CORNERS := typical slow slow_cold fast
 
 mismatch: inductor layout
 	@mkdir -p build/mismatch
 	for corner in $(MISMATCH_CORNERS); do \
-	  signoff sim signoff/hoylc.toml startup --corner $$corner --samples 40 -j 2 \
+	  signoff sim signoff/hoylc.toml startup --corner $$corner --samples 40 -j 1 \
 	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 & \
-	done; wait
+	done; \
+	signoff sim signoff/hoylc.toml bands --corner slow --samples 10 -j 4 \
+	  --out build/mismatch/bands-slow > build/mismatch/bands-slow.log 2>&1 & \
+	wait
 	cat build/mismatch/*.log
 
 clean:

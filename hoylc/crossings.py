@@ -5,7 +5,10 @@
 
 Each crossing corner leaves one log of ``signoff sim``, which this reads:
 
-    python3 -m hoylc.crossings build/crossings CORNER [CORNER ...] > doc/crossings.rst
+    python3 -m hoylc.crossings --run COMMIT build/crossings CORNER [CORNER ...] > doc/crossings.rst
+
+COMMIT names the run in the record, as ``git describe --always --dirty`` gives
+it for the tree that was simulated.
 
 Every line of a log must be a bench's figures, a bench's failure, a row's
 verdict or the closing line that names the schematic blocks. Any other line,
@@ -27,6 +30,7 @@ KEY_FIGURES = {
     "bank": ("q_on", "c_code0_ff", "c_code7_ff"),
     "varactor": ("dc_ff", "tau_ns"),
     "buffer": ("gain", "idd_ma"),
+    "coil": ("l_error_pct", "q_error_pct"),
     "osc": ("swing_mvpp", "freq_ghz", "out_mvpp", "vtune_ripple_mvpp", "stress_v"),
     "pd": ("swing_mvpp", "idd_ua"),
     "startup": ("t90_ns", "settled_mvpp", "stress_v"),
@@ -115,7 +119,7 @@ def table(header, rows):
     return lines + [""]
 
 
-def record(folder, names, config=CONFIG):
+def record(folder, names, config=CONFIG, run="an unnamed tree"):
     logs = {name: read_log(Path(folder) / f"{name}.log") for name in names}
     corners = corner_table(config)
     missing = [name for name in names if name not in corners]
@@ -127,7 +131,7 @@ def record(folder, names, config=CONFIG):
            "Corner crossings",
            "================", "",
            "Each bench below was run once at every crossing with ``signoff sim signoff/crossings.toml``, "
-           "outside CI, on the netlists named in section 1.", "",
+           f"outside CI, by ``make crossings`` on commit {run}, on the netlists named in section 1.", "",
            "1. Crossings", "============", "",
            "The crossings are given in the next table.", ""]
     out += table(["Crossing", "Process", "vdd (V)", "Temperature (C)", "Passives"],
@@ -171,11 +175,12 @@ def record(folder, names, config=CONFIG):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoylc.crossings", description=__doc__.split("\n")[0])
+    parser.add_argument("--run", required=True, help="commit that was simulated, named in the record")
     parser.add_argument("folder", help="folder of the crossings logs")
     parser.add_argument("corners", nargs="+", help="crossing corners, in the record's order")
     arguments = parser.parse_args(argv)
     try:
-        text = record(arguments.folder, arguments.corners)
+        text = record(arguments.folder, arguments.corners, run=arguments.run)
     except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

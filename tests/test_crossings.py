@@ -81,8 +81,21 @@ def test_unfinished_run_fails(tmp_path):
         crossings.read_log(tmp_path / "cold.log")
 
 
+def test_record_names_the_run():
+    text = crossings.record(CASES, ["hot"], CORNERS, run="abc1234-dirty")
+    assert "by ``make crossings`` on commit abc1234-dirty," in text
+
+
+def test_command_line_needs_the_run(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "hoylc.crossings", str(CASES), "hot"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "--run" in result.stderr
+
+
 def test_command_line_fails_without_record(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "hoylc.crossings", str(tmp_path), "hot"],
+    result = subprocess.run([sys.executable, "-m", "hoylc.crossings", "--run", "abc1234", str(tmp_path), "hot"],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""
