@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/
 DRAWN   := vco_core band_bank varactor
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install inductor layout run test pytest signoff seed tune model-codes crossings mismatch clean
+.PHONY: all install inductor layout run test pytest signoff release seed tune model-codes crossings mismatch clean
 
 all: inductor
 
@@ -49,19 +49,28 @@ pytest: inductor
 # The configurations run side by side, each in its own folder, because the
 # drawn blocks' runs are short and fill the cores that the oscillator's long
 # benches leave idle. Each log is printed whole once every run has ended.
+# $(1) names the logs, $(2) adds flags, $(3) lists the verdicts that pass.
+define run_configs
+@mkdir -p build; rm -f build/$(1)-*.status; for config in $(CONFIGS); do \
+  name=$$(basename $$config .toml); \
+  { signoff run $$config $(2) > build/$(1)-$$name.log 2>&1; echo $$? > build/$(1)-$$name.status; } & \
+done; wait; \
+result=0; for config in $(CONFIGS); do \
+  name=$$(basename $$config .toml); \
+  echo "== signoff run $$config $(2)"; \
+  cat build/$(1)-$$name.log; \
+  status=$$(cat build/$(1)-$$name.status 2>/dev/null || echo 1); \
+  tail -n 1 build/$(1)-$$name.log | grep -Eq '^SIGNOFF ($(3)) ' || result=1; \
+  [ "$$status" = 0 ] || result=1; \
+done; exit $$result
+endef
+
 signoff: inductor layout
-	@mkdir -p build; rm -f build/signoff-*.status; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; } & \
-	done; wait; \
-	result=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
-	  cat build/signoff-$$name.log; \
-	  status=$$(cat build/signoff-$$name.status 2>/dev/null || echo 1); \
-	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || result=1; \
-	  [ "$$status" = 0 ] || result=1; \
-	done; exit $$result
+	$(call run_configs,signoff,,PASS|OPEN)
+
+# The release bars: nothing may stand open but a row held out of reach.
+release: inductor layout
+	$(call run_configs,release,--release,PASS)
 
 # Design-review runs, recorded in doc/design_review.rst
 seed: inductor layout
@@ -103,19 +112,20 @@ crossings: inductor layout
 
 # Start-up over 40 mismatch seeds at each corner of the row, and the bands
 # over 10 seeds at slow, where the bank's and the varactor's mismatch moves
-# adjacent codes apart, once outside CI, side by side on 8 cores.
-MISMATCH_CORNERS := typical slow slow_cold fast
+# adjacent codes apart, once outside CI, side by side on 8 cores. Each prints
+# the spread of its figure over the seeds, for the datasheet.
+MISMATCH_CORNERS := typical,slow,slow_cold,fast
 
 mismatch: inductor layout
 	@mkdir -p build/mismatch
-	for corner in $(MISMATCH_CORNERS); do \
-	  signoff sim signoff/hoylc.toml startup --corner $$corner --samples 40 -j 1 \
-	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 & \
-	done; \
+	signoff sim signoff/hoylc.toml startup --corner $(MISMATCH_CORNERS) --samples 40 -j 4 \
+	  --out build/mismatch/startup > build/mismatch/startup.log 2>&1 & \
 	signoff sim signoff/hoylc.toml bands --corner slow --samples 10 -j 4 \
 	  --out build/mismatch/bands-slow > build/mismatch/bands-slow.log 2>&1 & \
 	wait
-	cat build/mismatch/*.log
+	cat build/mismatch/startup.log build/mismatch/bands-slow.log
+	$(PYTHON) -m hoylc.tables spread build/mismatch/startup/spec startup t90_ns
+	$(PYTHON) -m hoylc.tables spread build/mismatch/bands-slow/spec bands overlap_mhz
 
 clean:
 	rm -rf build

@@ -1022,17 +1022,16 @@ The layouts are drawn below (``python3 -m hoylc.layout_plot``).
 =================================
 
 The corner crossings that the five corners leave out were run once outside
-CI with ``make crossings``: every block bench and the whole oscillator's osc,
-pd, startup and bands, with the drawn blocks extracted. The run was made on
-commit cdb5050, with osc's vtune-end runs at 70 ns and each bands point at
-80 ns (since lengthened to 90 ns, design notes 1.24), and before the coil's
-temperature coefficient was corrected (design notes, 1.25). The hot
-crossings therefore carry a coil with less Q than the present model, and the
-cold ones a coil with more. The crossings and the 40-seed mismatch run below
-also predate the new varactor gate bias, the vbv and vbp filters and the
-bank and buffer settling, and were not rerun since. Every row held at every crossing except
-buffer_drive. The main figures are given in the next table, and the whole
-record is ``doc/crossings.rst``.
+CI with ``make crossings`` on commit 636e58d, whose circuits are those of this
+release: every block bench, the coil's .ac and the whole oscillator's osc, pd,
+startup and bands, with the drawn blocks extracted and the bias and buffer on
+their schematics. Every row held at every crossing except buffer_drive (0.591
+to 0.704, section 12). The worst figures are a highest band_low of 5.409 GHz
+at slow_bcs (at most 5.5), a lowest band_high of 6.047 GHz and a least overlap
+of 73.7 MHz at fast_wcs (at least 5.9 GHz and 20 MHz), and a largest device
+stress of 1.47 V at tt_high_cold (at most 1.6 V). The main figures are given in
+the next table (drawn blocks extracted, bias and buffer on their schematics),
+and the whole record is ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1046,74 +1045,88 @@ record is ``doc/crossings.rst``.
      - Largest stress, settled and through enable (V)
    * - ss_cold_typ
      - ss, 1.08 V, -20 C, typical passives
-     - 5.258, 6.158
-     - 72.2
-     - 3.23
-     - 1707, 1523
-     - 1.38, 1.32
+     - 5.253, 6.181
+     - 77.2
+     - 3.61
+     - 1580, 1386
+     - 1.35, 1.33
    * - ff_hot_low
      - ff, 1.08 V, 85 C, typical passives
-     - 5.217, 6.140
-     - 76.9
-     - 4.60
-     - 1211, 1037
-     - 1.15, 1.15
+     - 5.213, 6.139
+     - 81.4
+     - 4.87
+     - 1212, 1053
+     - 1.14, 1.10
    * - tt_high_cold
      - tt, 1.32 V, -20 C, typical passives
-     - 5.232, 6.124
-     - 77.2
-     - 2.95
-     - 1725, 1584
-     - 1.50, 1.42
+     - 5.234, 6.156
+     - 83.5
+     - 3.24
+     - 1611, 1466
+     - 1.47, 1.41
    * - slow_bcs
      - ss, 1.08 V, 85 C, bcs passives
-     - 5.416, 6.280
-     - 82.8
-     - 3.78
-     - 1576, 1401
-     - 1.33, 1.29
+     - 5.409, 6.283
+     - 88.6
+     - 3.95
+     - 1555, 1397
+     - 1.32, 1.30
    * - fast_wcs
      - ff, 1.32 V, -20 C, wcs passives
-     - 5.079, 6.026
-     - 69.0
-     - 3.16
-     - 1483, 1322
-     - 1.39, 1.35
+     - 5.076, 6.047
+     - 73.7
+     - 3.65
+     - 1386, 1218
+     - 1.37, 1.34
 
-Start-up over mismatch was run once outside CI with ``make mismatch``, 40
-fixed seeds at each corner of the row startup_mismatch with the drawn blocks
-extracted, on commit 43d5d71 (the same circuits, with the earlier coil
-temperature coefficient). CI runs the first 10 seeds. The spread of t90 is
-given in the next table.
+Mismatch was run once outside CI with the commands of ``make mismatch``, on
+the circuits and benches of commit 636e58d with the drawn blocks extracted:
+start-up over 40 fixed seeds at each corner of the row startup_mismatch, and
+the bands over 10 fixed seeds at slow. CI runs the first 10 start-up seeds.
+Every seed met its row. The spread of t90 over the seeds is given in the next
+table, in ns (extracted layout, bias and buffer on their schematics).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Least (ns)
-     - Mean (ns)
-     - Greatest (ns)
-     - Standard deviation (ns)
+     - Samples
+     - Least
+     - Mean
+     - Greatest
+     - Standard deviation
    * - typical
-     - 3.33
-     - 3.50
-     - 3.63
-     - 0.070
+     - 40
+     - 3.729
+     - 3.845
+     - 3.917
+     - 0.0554
    * - slow
-     - 6.50
-     - 6.71
-     - 6.98
-     - 0.114
+     - 40
+     - 6.658
+     - 7.002
+     - 7.63
+     - 0.27
    * - slow_cold
-     - 3.63
-     - 3.74
-     - 3.82
-     - 0.052
+     - 40
+     - 4.01
+     - 4.245
+     - 4.698
+     - 0.174
    * - fast
-     - 2.50
-     - 2.57
-     - 2.68
-     - 0.040
+     - 40
+     - 2.691
+     - 2.794
+     - 2.955
+     - 0.0758
+
+At slow the least overlap of adjacent band codes over the 10 seeds was 57.6 to
+58.5 MHz, mean 58.1 MHz and standard deviation 0.25 MHz, against 58.2 MHz
+without mismatch and the limit of at least 20 MHz. It lies between codes 0
+and 1 at every seed. The overlap that mismatch moves most is that of codes 3
+and 4, 64.9 to 68.1 MHz (standard deviation 0.95 MHz). The lowest frequency
+moved by at most 2.1 MHz and the highest by at most 4.0 MHz from the run
+without mismatch.
 
 12. Known limits
 ================

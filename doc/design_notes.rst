@@ -101,9 +101,9 @@ resistors. The osc and bands runs were lengthened to 70 ns so that two windows
 ----------------------------------------------
 
 The plan gives the buffer an output swing of at least 0.8 of the tank swing
-into 40 fF per side, kept as the project's row buffer_drive. It is not met. The
-attempts and their figures are listed below (out_ratio from osc unless a note
-says otherwise).
+into 40 fF per side, kept as the project's row buffer_drive. It is not met, and
+the records below hold it out of reach. The attempts and their figures are
+listed below (out_ratio from osc unless a note says otherwise).
 
 1. NMOS followers as planned, with the 1.5 mA tail: 0.60 at typical and 0.49
    at slow. Sizing in a scratch AC deck of the buffer alone (follower 24 um to
@@ -127,6 +127,47 @@ the swing, and the planned NMOS followers were kept because neither PMOS form
 reached 0.8 at slow. A buffer that drives the divider is still judged at every
 corner by the project's row buffer_swing, which holds the output to the same
 400 mVpp floor as the tank, so a buffer that stops following fails it.
+
+A fourth look was taken in a scratch deck of the buffer alone at slow (the
+buffer bench's drive: 0.6 V peak a side at 5.7 GHz through 300 ohm around
+0.44 V, 40 fF a side, a 300 ns transient; small-signal gain from a 5.7 GHz .ac),
+to see whether a fourth attempt in the oscillator could reach 0.85 there. The
+deck was not committed. Its ratios of output to tank swing were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower at slow
+     - Small-signal gain
+     - Ratio at 1.2 Vpp
+   * - as built (bulk at vss, gate bias 0.965 V)
+     - 0.704
+     - 0.655
+   * - bulk tied to the output in the kit's isolbox (p-well in nBuLay, 11 um x 6.1 um a side)
+     - 0.732
+     - 0.663
+   * - the same with the well's capacitance left out (bulk tied, no isolbox)
+     - 0.785
+     - 0.721
+   * - gate bias lifted to vdd (1.08 V) by an ideal source, bulk at vss
+     - 0.754
+     - 0.714
+   * - isolbox and gate bias at vdd
+     - 0.771
+     - 0.718
+   * - bulk tied with no well and gate bias at 1.2 V (above the supply, not buildable)
+     - 0.836
+     - 0.814
+
+Tying the bulk removes the body effect, but the isolated well's junction adds
+about 36 fF to each output, nearly the 40 fF load again. Lifting the gate bias
+moves the bottom of the output off the sink's knee (0.094 V as built, 0.19 V
+at vdd), but the gate bias already sits 0.115 V under vdd at slow, and the
+follower's Vgs of 0.68 V then leaves the output at 0.38 V. Even the case that
+cannot be built stops at 0.81, under the 0.85 that would make an attempt in
+the oscillator worth its run, so none was made. The row buffer_drive carries
+these four records as out_of_reach in the oscillator's configuration, and
+stays in ``signoff/pending`` with its best figure.
 
 1.12 Core gain margin below the planned factor of 3
 ---------------------------------------------------
@@ -526,6 +567,18 @@ FAIL. signoff stops a row whose deck never uses the corner's supply, and the
 coil has none, so the fault could catch nothing either. The row now gives that
 reason, and signoff then runs it. That run took 1349 s of wall time and 8043 s
 of CPU time, with the whole oscillator's rows at 1054 s and its faults at 174 s.
+
+1.40 Crossings record stopped at the coil row
+---------------------------------------------
+
+The first ``make crossings`` with the coil bench among the crossings' benches
+(commit 636e58d) simulated every bench at every crossing, but its record step
+stopped with ``Error: ... line 24 is not a figure, failure or row``. signoff
+prints a row whose bench simulates no cell as ``row coil_netlist, met: ...``,
+without the ``on the schematic`` that the record's pattern required, and the
+record refuses any line that it cannot read. The pattern now takes the netlist
+as optional, a test feeds it such a row, and the record was written again from
+the same logs.
 
 2. Known model limits
 =====================

@@ -84,8 +84,9 @@ The findings and their coverage are listed in the next table.
      - Off nodes return through rppd to a mid-rail bias.
      - The project's rows device_stress (osc) and enable_stress (startup)
        hold ``stress_v`` over every MOS device to 1.6 V at every corner. The
-       crossings run (``doc/crossings.rst``) gave at most 1.50 V, at tt,
-       1.32 V and -20 C.
+       crossings run of commit 636e58d (``doc/crossings.rst``) gave at most
+       1.47 V settled and 1.41 V through enable, at tt, 1.32 V and -20 C
+       (drawn blocks extracted).
    * - D6
      - A ``.ic`` of 1 mV on the tank drives a DC current through the coil and
        rings the tank at 10 to 60 mV on release.
@@ -130,7 +131,9 @@ The findings and their coverage are listed in the next table.
        row buffer_swing holds the output to the tank's own 400 mVpp floor, so
        a buffer that stops following fails it.
      - buffer_swing and buffer_drive (osc) at every corner. buffer_drive is
-       unmet and listed as open, with its attempts in the design notes.
+       unmet, held out of reach by three recorded attempts and a scratch deck
+       of the buffer alone (design notes, 1.11), and listed in
+       ``signoff/pending`` with its best figure.
    * - R2
      - Buffer and varactor gates can pass 1.6 V to the grounded bulk at fast,
        and the stress figure covered only the core and the bank switches.
@@ -179,6 +182,8 @@ with capacitance only, and the rest of the oscillator on its schematic.
        side, the last step after extraction (design notes, 1.15).
      - band_low and band_high at slow_bcs in CI, and the fast_wcs crossing in
        ``make crossings`` (doc/crossings.rst), both on the extracted blocks.
+       The crossings run of commit 636e58d gave 5.409 GHz at the bottom at
+       slow_bcs and 6.047 GHz at the top at fast_wcs.
    * - F2
      - The coil kept the typical TopMetal2 sheet resistance at every corner,
        so its Q at wcs and 85 C read 8.3 instead of about 7.
@@ -228,9 +233,9 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - The vtune-end runs last 90 ns and must pass the same swing and
        frequency settling rules as the running point before their stress
        counts.
-     - device_stress at every corner (1.51 V at most, at fast, extracted),
-       and osc at typical transistors, 1.32 V and -20 C in ``make crossings``
-       (1.50 V, extracted).
+     - device_stress at every corner, and osc at typical transistors, 1.32 V
+       and -20 C in ``make crossings`` (1.47 V on commit 636e58d, drawn blocks
+       extracted).
    * - F8
      - With en held low nothing showed that the tank stays quiet. The README
        called the followers PMOS.

@@ -42,7 +42,8 @@ FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<pairs>\w+=\S+(, \w+=
 # as a post step that exited or a run that passed its time limit.
 FAILURE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<reason>.+)$")
 UNMEASURED = re.compile(r"^row (?P<row>\w+), not measured: (?P<reason>.+)$")
-ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed) on the (?P<netlist>\w+): (?P<value>\S+) "
+# A row whose bench simulates no cell, such as the coil's, names no netlist.
+ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed)( on the (?P<netlist>\w+))?: (?P<value>\S+) "
                  r"(?P<unit>.*?)\s*\((?P<limit>at (least|most) [^)]+)\) at (?P<corner>\w+)$")
 CLOSING = re.compile(r"^Not a sign-off\. (?P<netlists>.*); runs in \S+$")
 

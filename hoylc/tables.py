@@ -6,6 +6,7 @@
     python3 -m hoylc.tables rows build/signoff/hoylc/spec/values.csv
     python3 -m hoylc.tables figures build/signoff/hoylc/spec osc freq_ghz out_mvpp
     python3 -m hoylc.tables bands build/signoff/hoylc/spec
+    python3 -m hoylc.tables spread build/mismatch/startup/spec startup t90_ns
 
 ``rows`` gives every row of signoff/hoylc.toml and of the limits file that it
 includes, with its limit and its figure at each corner, from the values.csv
@@ -14,10 +15,15 @@ and a row with no figure at a corner reads "not run" there. ``figures``
 gives named figures of one bench at each corner, from the post.log (or, for a
 command bench, command.log) of each corner's folder. ``bands`` gives each
 band code's range over vtune at each corner, with its mean tuning slope.
+``spread`` gives one figure's least, mean, greatest and standard deviation
+over the mismatch samples of each corner (the CORNER_sample_N folders that
+``signoff sim --samples N`` leaves); a sample with no figure fails it.
 """
 
 import argparse
 import csv
+import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -121,28 +127,62 @@ def list_table(header, body):
     return "\n".join(lines)
 
 
+def run_figures(folder):
+    """{name: value} printed by the post step (or command) of one run, None with no log."""
+    logs = [Path(folder) / "post.log", Path(folder) / "command.log"]
+    log = next((path for path in logs if path.is_file()), None)
+    if log is None:
+        return None
+    figures = {}
+    for line in log.read_text(errors="replace").split("\n"):
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip().isidentifier():
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{log}: garbled figure {line.strip()}") from None
+    return figures
+
+
 def bench_figures(spec, bench, config=CONFIG):
     """{corner: {name: value}} of one bench, for each corner that has a folder."""
     _, corners = rows_and_corners(config)
     found = {}
     for corner in corners:
-        folder = Path(spec) / bench / corner
-        logs = [folder / "post.log", folder / "command.log"]
-        log = next((path for path in logs if path.is_file()), None)
-        if log is None:
-            continue
-        figures = {}
-        for line in log.read_text(errors="replace").split("\n"):
-            name, equals, value = line.partition(" = ")
-            if equals and name.strip().isidentifier():
-                try:
-                    figures[name.strip()] = float(value)
-                except ValueError:
-                    raise MeasureError(f"{log}: garbled figure {line.strip()}") from None
-        found[corner] = figures
+        figures = run_figures(Path(spec) / bench / corner)
+        if figures is not None:
+            found[corner] = figures
     if not found:
         raise MeasureError(f"{spec}: no run of {bench}")
     return found
+
+
+def sample_figures(spec, bench, name, config=CONFIG):
+    """{corner: [value of each mismatch sample]}, for each corner that has samples."""
+    _, corners = rows_and_corners(config)
+    found = {}
+    for corner in corners:
+        pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
+        folders = sorted((int(match[1]), path) for path in (Path(spec) / bench).glob(f"{corner}_sample_*")
+                         if (match := pattern.match(path.name)))
+        for _, folder in folders:
+            figures = run_figures(folder)
+            if figures is None or name not in figures:
+                raise MeasureError(f"{folder}: no figure {name}, so the sample failed")
+            found.setdefault(corner, []).append(figures[name])
+    if not found:
+        raise MeasureError(f"{spec}: no mismatch samples of {bench}")
+    return found
+
+
+def spread_table(spec, bench, name, config=CONFIG):
+    found = sample_figures(spec, bench, name, config)
+    body = []
+    for corner, values in found.items():
+        deviation = f"{statistics.stdev(values):.3g}" if len(values) > 1 else "none"
+        body.append([corner, str(len(values)), f"{min(values):.4g}", f"{statistics.fmean(values):.4g}",
+                     f"{max(values):.4g}", deviation])
+    return list_table(["Corner", "Samples", "Least", "Mean", "Greatest", "Standard deviation"], body)
 
 
 def figures_table(spec, bench, names, config=CONFIG):
@@ -180,7 +220,7 @@ def bands_table(spec, config=CONFIG):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoylc.tables", description=__doc__.split("\n")[0])
-    parser.add_argument("table", choices=["rows", "figures", "bands"])
+    parser.add_argument("table", choices=["rows", "figures", "bands", "spread"])
     parser.add_argument("path", help="values.csv for rows, the run's spec folder otherwise")
     parser.add_argument("bench", nargs="?")
     parser.add_argument("names", nargs="*")
@@ -191,6 +231,10 @@ def main(argv=None):
             print(table(arguments.path, arguments.config))
         elif arguments.table == "bands":
             print(bands_table(arguments.path, arguments.config))
+        elif arguments.table == "spread":
+            if not arguments.bench or len(arguments.names) != 1:
+                raise MeasureError("spread needs a bench and one figure name")
+            print(spread_table(arguments.path, arguments.bench, arguments.names[0], arguments.config))
         else:
             if not arguments.bench or not arguments.names:
                 raise MeasureError("figures needs a bench and at least one figure name")

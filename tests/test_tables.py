@@ -83,3 +83,40 @@ def test_garbled_bench_figure_fails(tmp_path):
     (folder / "post.log").write_text("freq_ghz = 5.6x\n")
     with pytest.raises(MeasureError, match="garbled"):
         tables.bench_figures(tmp_path, "osc", CASES / "config.toml")
+
+
+def write_samples(spec, corner, values, name="t90_ns"):
+    for number, value in enumerate(values, start=1):
+        folder = spec / "startup" / f"{corner}_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"settled_mvpp = 1200\n{name} = {value}\n")
+
+
+def test_spread_over_samples_of_each_corner(tmp_path):
+    write_samples(tmp_path, "slow", [6.0, 7.0, 8.0])
+    write_samples(tmp_path, "typical", [3.5, 3.5])
+    # the nominal run beside the samples is not a sample
+    (tmp_path / "startup" / "slow").mkdir()
+    (tmp_path / "startup" / "slow" / "post.log").write_text("t90_ns = 100\n")
+    found = tables.sample_figures(tmp_path, "startup", "t90_ns", CASES / "config.toml")
+    assert found == {"typical": [3.5, 3.5], "slow": [6.0, 7.0, 8.0]}
+    text = cells(tables.spread_table(tmp_path, "startup", "t90_ns", CASES / "config.toml"))
+    assert text[6:12] == ["typical", "2", "3.5", "3.5", "3.5", "0"]
+    assert text[12:18] == ["slow", "3", "6", "7", "8", "1"]
+
+
+def test_spread_fails_on_a_sample_without_its_figure(tmp_path):
+    write_samples(tmp_path, "slow", [6.0, 7.0])
+    (tmp_path / "startup" / "slow_sample_2" / "post.log").write_text("settled_mvpp = 1200\n")
+    with pytest.raises(MeasureError, match="slow_sample_2: no figure t90_ns"):
+        tables.sample_figures(tmp_path, "startup", "t90_ns", CASES / "config.toml")
+    (tmp_path / "startup" / "slow_sample_2" / "post.log").unlink()
+    with pytest.raises(MeasureError, match="slow_sample_2: no figure t90_ns"):
+        tables.sample_figures(tmp_path, "startup", "t90_ns", CASES / "config.toml")
+
+
+def test_spread_without_samples_fails(tmp_path):
+    (tmp_path / "startup" / "slow").mkdir(parents=True)
+    (tmp_path / "startup" / "slow" / "post.log").write_text("t90_ns = 6\n")
+    with pytest.raises(MeasureError, match="no mismatch samples of startup"):
+        tables.spread_table(tmp_path, "startup", "t90_ns", CASES / "config.toml")

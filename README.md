@@ -64,7 +64,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make install run     # installs the Python package, draws the blocks, simulates the oscillator at typical and prints its figures
     make install test    # installs the Python package, then runs pytest and the sign-off of every configuration
 
-`make test` is the test command that CI runs. Other targets are `make layout` (writes the GDS of the drawn blocks under `build/layout`), `make crossings` (every bench at the corner crossings, recorded in `doc/crossings.rst`), `make mismatch` (start-up over 40 mismatch seeds at each corner of its row), `make seed` (start-up with the seed halved and doubled), `make tune` (frequency against vtune at every band code, typical and slow), `make model-codes` (the model against the transistors at band codes 0 and 7) and `make inductor` (regenerates `netlist/inductor.spice` from the spiral model).
+`make test` is the test command that CI runs. Other targets are `make layout` (writes the GDS of the drawn blocks under `build/layout`), `make release` (the sign-off of every configuration at the release bars, where only SIGNOFF PASS passes), `make crossings` (every bench at the corner crossings, recorded in `doc/crossings.rst`), `make mismatch` (start-up over 40 mismatch seeds at each corner of its row, and the bands over 10 seeds at slow, each with its spread), `make seed` (start-up with the seed halved and doubled), `make tune` (frequency against vtune at every band code, typical and slow), `make model-codes` (the model against the transistors at band codes 0 and 7) and `make inductor` (regenerates `netlist/inductor.spice` from the spiral model).
 
 The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with NumPy and the klayout module, and the sign-off command `signoff`. `signoff run` is the project's sign-off, and its last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
