@@ -128,45 +128,15 @@ reached 0.8 at slow. A buffer that drives the divider is still judged at every
 corner by the project's row buffer_swing, which holds the output to the same
 400 mVpp floor as the tank, so a buffer that stops following fails it.
 
-A fourth look was taken in a scratch deck of the buffer alone at slow (the
-buffer bench's drive: 0.6 V peak a side at 5.7 GHz through 300 ohm around
-0.44 V, 40 fF a side, a 300 ns transient; small-signal gain from a 5.7 GHz .ac),
-to see whether a fourth attempt in the oscillator could reach 0.85 there. The
-deck was not committed. Its ratios of output to tank swing were:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Follower at slow
-     - Small-signal gain
-     - Ratio at 1.2 Vpp
-   * - as built (bulk at vss, gate bias 0.965 V)
-     - 0.704
-     - 0.655
-   * - bulk tied to the output in the kit's isolbox (p-well in nBuLay, 11 um x 6.1 um a side)
-     - 0.732
-     - 0.663
-   * - the same with the well's capacitance left out (bulk tied, no isolbox)
-     - 0.785
-     - 0.721
-   * - gate bias lifted to vdd (1.08 V) by an ideal source, bulk at vss
-     - 0.754
-     - 0.714
-   * - isolbox and gate bias at vdd
-     - 0.771
-     - 0.718
-   * - bulk tied with no well and gate bias at 1.2 V (above the supply, not buildable)
-     - 0.836
-     - 0.814
-
-Tying the bulk removes the body effect, but the isolated well's junction adds
-about 36 fF to each output, nearly the 40 fF load again. Lifting the gate bias
-moves the bottom of the output off the sink's knee (0.094 V as built, 0.19 V
-at vdd), but the gate bias already sits 0.115 V under vdd at slow, and the
-follower's Vgs of 0.68 V then leaves the output at 0.38 V. Even the case that
-cannot be built stops at 0.81, under the 0.85 that would make an attempt in
-the oscillator worth its run, so none was made. The row buffer_drive carries
-these four records as out_of_reach in the oscillator's configuration, and
+A fourth look was taken in a scratch deck of the buffer alone at slow, to see
+whether a fourth attempt in the oscillator could reach 0.85 there. With the
+followers' bulk tied to their outputs in the kit's isolbox (an isolated
+p-well) the ratio at 1.2 Vpp read 0.663, against 0.655 as built, because the
+well's junction adds about 36 fF to each output. With the gate bias also
+lifted to vdd it read 0.718, and even a bound that cannot be built (no well
+capacitance, gate bias at 1.2 V) stopped at 0.814, so no fourth attempt was
+made. Each attempt has its own record in ``doc/attempts``, which the row
+buffer_drive names as out_of_reach in the oscillator's configuration; the row
 stays in ``signoff/pending`` with its best figure.
 
 1.12 Core gain margin below the planned factor of 3
@@ -579,6 +549,16 @@ without the ``on the schematic`` that the record's pattern required, and the
 record refuses any line that it cannot read. The pattern now takes the netlist
 as optional, a test feeds it such a row, and the record was written again from
 the same logs.
+
+1.41 Release run stopped at the out-of-reach records
+----------------------------------------------------
+
+The first ``make release`` on a clean clone (commit 88e6231, 1192 s) passed
+every check of every configuration but one: signoff could not run the spec
+check of the oscillator, because the row buffer_drive gave its attempts as
+sentences in out_of_reach, where signoff reads each entry as the file of one
+attempt's record and wants three that differ. The records are now four files
+under ``doc/attempts``, one an attempt, and the row names them.
 
 2. Known model limits
 =====================
