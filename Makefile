@@ -68,7 +68,9 @@ endef
 signoff: inductor layout
 	$(call run_configs,signoff,,PASS|OPEN)
 
-# The release bars: nothing may stand open but a row held out of reach.
+# The release bars: nothing may stand open but a row held out of reach, which
+# signoff then gives as SIGNOFF OPEN. Only SIGNOFF PASS is signed off, so the
+# target fails unless every configuration ends with it.
 release: inductor layout
 	$(call run_configs,release,--release,PASS)
 

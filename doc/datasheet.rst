@@ -148,11 +148,12 @@ extraction rules).
 ----------------------
 
 Every row of the specification and of the project is given in the next table
-with its limit and its figure at each corner, from the clean-clone CI run of
-commit e128c76 (``signoff run signoff/hoylc.toml`` in ``.ci/run``). The
-figures of that run in the tables of sections 4 to 7 were compared with those
-of the earlier CI run of commit f45d5da and are the same, because the circuits
-did not change between the two. A row held at fewer corners reads "not run" at
+with its limit and its figure at each corner, from the release run of commit
+aa3e8e6 (``make release``, ``signoff run signoff/hoylc.toml --release`` on a
+clean clone). Every table of sections 4 to 7 was printed again from that run
+and compared with the one printed from the clean-clone CI run of commit
+e128c76, and they are the same, because the circuits have not changed since
+commit f45d5da. A row held at fewer corners reads "not run" at
 the others, and a mismatch row gives its worst seed. The model rows come from
 the Python model (section 5), whose block simulations and reference transient
 use the same netlists as the other rows. signoff labels a figure "schematic"
@@ -515,7 +516,7 @@ window from 40 ns, run again with the window step halved.
 -----------------
 
 The model's figures at band code 4 and vtune = vdd/2 are given in the next
-table, from the model bench at typical and slow in the same CI run.
+table, from the model bench at typical and slow in the same release run.
 
 .. list-table::
    :header-rows: 1
@@ -678,8 +679,8 @@ block's devices in one .noise run of the tuning path. At typical the pushing
 (-111.6 dBc/Hz) is the second term after the pair (section 12). Phase noise against
 offset, with each contribution, is drawn in ``doc/phase_noise.png``
 (``python3 -m hoylc.plots noise``, from the model's ``model.json`` of
-the CI run of commit e128c76 at slow, which draws the same file as that of
-commit f45d5da).
+the release run of commit aa3e8e6 at slow, which draws the same file as those
+of the CI runs of commits e128c76 and f45d5da).
 
 .. image:: phase_noise.png
 
@@ -688,12 +689,12 @@ commit f45d5da).
 
 ``make model-codes`` runs the model against the transistors at band codes 0
 and 7 and vtune = vdd/2, once outside CI. The results are given in the next
-table, from ``make model-codes`` on commit 0ed78f9 with the drawn blocks
-extracted, before the varactor's gate bias, the vbv and vbp filters, the bank
-and buffer settling and the model's describing-function amplitude and
-pushing term. It was not rerun since, so the table shows that model on those
-blocks. The model held within 1% of the transistors at both ends of the band
-plan.
+table, from ``make model-codes`` on commit aa3e8e6 with the drawn blocks
+extracted (model, and the reference transient on the extracted blocks). The
+model held within 0.25% of the transistors' frequency and 0.9% of their swing
+at both ends of the band plan. The pushing term reads -107.5 dBc/Hz at
+typical and code 7, where the swing is largest and nearest its voltage limit;
+the row pushing_noise holds it at slow and code 4 only (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -705,44 +706,54 @@ plan.
      - Error (%)
      - Model amplitude (mVpp)
      - Transistor swing (mVpp)
+     - Amplitude error (%)
      - Tuning slope (MHz/V)
      - Phase noise at 1 MHz (dBc/Hz)
+     - Pushing term (dBc/Hz)
    * - typical
      - 0
-     - 5.3523
-     - 5.3319
-     - 0.38
-     - 1132
-     - 1361
-     - 384
-     - -103.8
+     - 5.3419
+     - 5.3336
+     - 0.16
+     - 1300
+     - 1306
+     - 0.46
+     - 339
+     - -107.7
+     - -118.1
    * - typical
      - 7
-     - 6.0929
-     - 6.0580
-     - 0.58
-     - 1548
-     - 1638
-     - 442
-     - -103.3
+     - 6.0823
+     - 6.0679
+     - 0.24
+     - 1574
+     - 1572
+     - 0.15
+     - 428
+     - -104.4
+     - -107.5
    * - slow
      - 0
-     - 5.1908
-     - 5.1859
-     - 0.10
-     - 737
-     - 865
-     - 439
-     - -100.6
+     - 5.1945
+     - 5.1864
+     - 0.16
+     - 817
+     - 824
+     - 0.88
+     - 410
+     - -103.7
+     - -118.2
    * - slow
      - 7
-     - 6.0275
-     - 6.0045
-     - 0.38
-     - 1081
-     - 1325
-     - 537
-     - -100.1
+     - 6.0175
+     - 6.0048
+     - 0.21
+     - 1257
+     - 1259
+     - 0.20
+     - 470
+     - -104.8
+     - -120.6
 
 6. Power-down
 =============
@@ -750,7 +761,7 @@ plan.
 With en held low the tail is open and the buffer sinks are off, while the
 mirror, the varactor bias and one tail unit stay biased. The supply current
 and the tank's swing with the seed applied (band code 7, vtune = vdd) are
-given in the next table, from the pd bench of the same CI run. The supply
+given in the next table, from the pd bench of the same release run. The supply
 current includes the 50 uA reference.
 
 .. list-table::
@@ -779,7 +790,7 @@ current includes the 50 uA reference.
 =========
 
 The range of each band code over vtune from 0 to vdd is given in the next
-table in GHz, from the bands bench of the same CI run, with its mean tuning
+table in GHz, from the bands bench of the same release run, with its mean tuning
 slope (the span over vdd).
 
 .. list-table::
@@ -841,12 +852,11 @@ slope (the span over vdd).
      - 6.053 to 6.283 (213 MHz/V)
 
 Frequency against vtune at every code, at typical and slow, is drawn in
-``doc/tune.png``, from ``make tune`` on commit 0ed78f9 with the drawn blocks
-extracted, before the varactor was resized and its gate bias cut. It was not
-rerun since. Inside 0.2 V to vdd - 0.2 V, the span a charge pump can reach,
-the fine tuning covered the amounts in the next table on those blocks. The
-slope is steepest near vdd/2, where the model now reads 382 MHz/V at typical
-and 441 MHz/V at slow (section 5.2).
+``doc/tune.png``, from ``make tune`` on commit aa3e8e6 with the drawn blocks
+extracted (30 ns a point, vtune in 0.2 V steps). Inside 0.2 V to vdd - 0.2 V,
+the span a charge pump can reach, the fine tuning covered the amounts in the
+next table. The slope is steepest near vdd/2, where the model reads
+382 MHz/V at typical and 441 MHz/V at slow (section 5.2).
 
 .. list-table::
    :header-rows: 1
@@ -857,45 +867,45 @@ and 441 MHz/V at slow (section 5.2).
      - typical, whole span (MHz)
      - slow, whole span (MHz)
    * - 0
-     - 155
-     - 139
-     - 161
-     - 149
+     - 159
+     - 141
+     - 166
+     - 150
    * - 1
-     - 162
-     - 146
-     - 169
-     - 157
+     - 166
+     - 148
+     - 174
+     - 159
    * - 2
-     - 169
-     - 154
-     - 177
-     - 165
+     - 174
+     - 156
+     - 183
+     - 167
    * - 3
+     - 183
+     - 164
+     - 192
      - 177
-     - 161
-     - 185
-     - 175
    * - 4
-     - 185
-     - 170
-     - 194
-     - 185
-   * - 5
-     - 194
-     - 178
-     - 204
-     - 196
-   * - 6
-     - 203
+     - 192
+     - 172
+     - 202
      - 187
-     - 214
-     - 208
+   * - 5
+     - 202
+     - 181
+     - 212
+     - 198
+   * - 6
+     - 212
+     - 191
+     - 223
+     - 211
    * - 7
-     - 213
-     - 197
+     - 223
+     - 201
+     - 236
      - 225
-     - 221
 
 .. image:: tune.png
 
@@ -904,9 +914,9 @@ and 441 MHz/V at slow (section 5.2).
 
 Start-up from the rising edge of en at band code 0 and slow, on the
 extracted blocks, is drawn in ``doc/startup_slow.png``
-(``python3 -m hoylc.plots startup``, from the startup waveform of the CI run
-of commit e128c76 at slow, which draws the same file as that of commit
-f45d5da). Every oscillating bench starts from the same 1 mV differential seed.
+(``python3 -m hoylc.plots startup``, from the startup waveform of the release
+run of commit aa3e8e6 at slow, which draws the same file as those of the CI
+runs of commits e128c76 and f45d5da). Every oscillating bench starts from the same 1 mV differential seed.
 
 .. image:: startup_slow.png
 
@@ -970,7 +980,7 @@ Its figures at each corner are given in the next table (spiral model,
 The committed netlist is held to this model by the row coil_netlist. The coil
 bench runs an .ac of the netlist from 5.3 to 6.2 GHz at each corner, and the
 largest difference of its differential L and Q from the model's reads
-5.2e-5% at every corner (limit 0.5%, CI run of commit e128c76).
+5.2e-5% at every corner (limit 0.5%, release run of commit aa3e8e6).
 
 .. image:: coil_corners.png
 
@@ -983,7 +993,7 @@ on the block alone, at the same five corners. The project's own script
 (``python3 -m hoylc.rules``) measures rule LU.b and the wide-metal spacing on
 each GDS, because the kit's deck does not see two wide lines too close
 together. The results are given in the next table, from ``signoff run`` of
-each block's configuration in the same CI run.
+each block's configuration in the same release run.
 
 .. list-table::
    :header-rows: 1
@@ -1136,26 +1146,42 @@ on the way, with its cause and fix, is kept in the design notes.
 
 1. **Buffer output ratio.** The plan asks the buffer for an output swing of at
    least 0.8 of the tank swing into 40 fF per side, held as the project's row
-   buffer_drive. It reads 0.591 at slow_bcs and 0.591 to 0.705 over the five
-   corners (section 4.1), and stays open in ``signoff/pending``.
-   Three recorded attempts (design notes, 1.11) reached at best 0.673 at slow:
-   NMOS followers sized in a scratch deck (small-signal gain 0.63 to 0.75),
-   plain PMOS followers in their own n-wells (0.725 typical, 0.673 slow), and
-   PMOS followers with cross-driven sources (0.758 typical, 0.662 slow, with a
-   positive-feedback loop that would need its own stability row). A tank swing
-   of 1.0 to 1.8 Vpp differential on a 1.08 V supply leaves a follower too
-   little headroom. The planned NMOS followers were kept, and the row
-   buffer_swing holds the output to the tank's own 400 mVpp floor at every
-   corner. Because the row is open, ``signoff run --release`` of the
-   clean clone of commit 0ed78f9 ended SIGNOFF FAIL, with every other check
-   passed.
+   buffer_drive. It is not met: it reads 0.591 at slow_bcs and 0.591 to 0.705
+   over the five corners (section 4.1), and 0.591 to 0.704 at the crossings
+   (section 11). Three recorded attempts in the whole oscillator reached at
+   best 0.673 at slow: NMOS followers sized in a scratch deck (small-signal
+   gain 0.63 to 0.75), plain PMOS followers in their own n-wells (0.725
+   typical, 0.673 slow), and PMOS followers with cross-driven sources (0.758
+   typical, 0.662 slow, with a positive-feedback loop that would need its own
+   stability row). A fourth look, in a deck of the buffer alone at slow, found
+   no follower of the planned form that reaches the 0.85 that a fourth
+   attempt would need: 0.718 with the followers in an isolated p-well and
+   their gate bias at vdd. A tank swing of 1.0 to 1.8 Vpp differential on a
+   1.08 V supply leaves a follower too little headroom. A fifth look found a
+   push-pull form, whose sinks are partly driven from the opposite tank node,
+   that reaches 0.884 in the buffer alone at slow and 0.822 in the whole
+   oscillator at fast, but adds 21 to 32 fF a side to the tank and moves the
+   bands down by 2 to 3%, more than the band plan's margin at the top; it
+   needs the bank's fixed capacitance cut and the bank redrawn, and was not
+   taken in this release. The row is held out of reach of the buffer within
+   the landed band plan: it names the five records (``doc/attempts``, design
+   notes 1.11), stays printed as unmet with its best figure, and stays in
+   ``signoff/pending``. Because of it, the release run of commit aa3e8e6
+   ended SIGNOFF OPEN for the whole oscillator, which is therefore not signed
+   off; every other check passed. The planned NMOS
+   followers were kept, and the row buffer_swing holds the output to the
+   tank's own 400 mVpp floor at every corner, so a buffer that stops
+   following the tank fails CI. The buffer gives at least 668 mVpp
+   differential into 40 fF a side, at slow (section 4.1); a divider input that
+   needs more needs gain of its own.
 2. **Pushing away from slow.** The tail's low-frequency noise reaches the
    phase through the pushing, whose slope grows as the swing nears its
    voltage limit. After vbp was filtered, the term reads -130.3 dBc/Hz at
    slow but -111.6 at typical in the CI run of commit e128c76, and -109.9 at
    slow_bcs and -103.5 at fast in model runs on commit eac086b (design notes,
-   1.35), from the core's own tail devices. The phase-noise budget and its row
-   are set at slow.
+   1.35), and -107.5 at typical and band code 7 in ``make model-codes`` on
+   commit aa3e8e6 (section 5.4), from the core's own tail devices. The
+   phase-noise budget and its row are set at slow.
 3. **Model.** The model's amplitude comes from the core's describing
    function. Flicker noise reaches it only through the pushing, so the pair's
    own flicker, the varactor's AM-to-PM conversion and the Groszkowski shift

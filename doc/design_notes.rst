@@ -135,9 +135,21 @@ p-well) the ratio at 1.2 Vpp read 0.663, against 0.655 as built, because the
 well's junction adds about 36 fF to each output. With the gate bias also
 lifted to vdd it read 0.718, and even a bound that cannot be built (no well
 capacitance, gate bias at 1.2 V) stopped at 0.814, so no fourth attempt was
-made. Each attempt has its own record in ``doc/attempts``, which the row
-buffer_drive names as out_of_reach in the oscillator's configuration; the row
-stays in ``signoff/pending`` with its best figure.
+made.
+
+A fifth look split each sink and drove a short-channel half from the opposite
+tank node through a coupling capacitor (a push-pull follower, with no loop
+because it is driven from the tank). In the buffer alone at slow it reached
+0.850 to 0.884 at the built supply current, and in the whole oscillator at
+fast 0.822, so the row is within reach of a buffer of this form. It adds 21
+to 32 fF a side to the tank, which moved the frequency at band code 4 down by
+123 MHz at fast, while the landed band plan keeps only 147 MHz over the top
+limit at the fast_wcs crossing; and its gate bias did not settle within the
+osc bench's windows at slow_bcs. Taking it needs the bank's fixed capacitance
+cut and the bank redrawn, a change of the band plan that was not made in this
+release. Each attempt and look has its own record in ``doc/attempts``, which
+the row buffer_drive names as out_of_reach in the oscillator's configuration;
+the row stays in ``signoff/pending`` with its best figure.
 
 1.12 Core gain margin below the planned factor of 3
 ---------------------------------------------------
@@ -557,8 +569,13 @@ The first ``make release`` on a clean clone (commit 88e6231, 1192 s) passed
 every check of every configuration but one: signoff could not run the spec
 check of the oscillator, because the row buffer_drive gave its attempts as
 sentences in out_of_reach, where signoff reads each entry as the file of one
-attempt's record and wants three that differ. The records are now four files
-under ``doc/attempts``, one an attempt, and the row names them.
+attempt's record and wants three that differ. The records are now files
+under ``doc/attempts``, one an attempt or look, and the row names them. The
+release run of commit aa3e8e6 then ran that check and ended SIGNOFF OPEN for
+the whole oscillator, in 1226 s: signoff lets a row held out of reach stand
+at a release only as open, so the whole oscillator is not signed off while
+buffer_drive is unmet. ``make release`` fails unless every configuration
+ends SIGNOFF PASS, and it failed there.
 
 2. Known model limits
 =====================

@@ -65,18 +65,19 @@ The findings and their coverage are listed in the next table.
      - ``make tune`` sweeps vtune in 0.2 V steps at every code. Inside
        0.2 V to vdd - 0.2 V the span was 172, 202 and 229 MHz at typical and
        152, 179 and 203 MHz at slow for codes 0, 4 and 7 on the first cut
-       (schematic), and 155 to 213 MHz at typical and 139 to 197 MHz at slow
+       (schematic), and 159 to 223 MHz at typical and 141 to 201 MHz at slow
        over codes 0 to 7 with the drawn blocks extracted (``doc/tune.png``,
-       commit 0ed78f9).
+       ``make tune`` on commit aa3e8e6).
    * - D4
      - The coil's own capacitance was counted twice, which moves the bands up
        by about 4%.
      - high
      - L0_diff of 3.0 nH is read at 1 GHz or below and the coil's capacitance
        is counted once.
-     - Known-answer tests of the coil netlist at 1 GHz and 5.7 GHz. The
-       model_frequency row: 0.55% at typical and 0.20% at slow (CI run of
-       commit 0ed78f9).
+     - Known-answer tests of the coil netlist at 1 GHz and 5.7 GHz, and the
+       row coil_netlist at every corner. The model_frequency row: 0.18% at
+       typical and 0.19% at slow (release run of commit aa3e8e6, model and
+       extracted).
    * - D5
      - Off bank switch nodes biased at vdd follow the tank up to 1.65 V at
        fast, above the 1.6 V of the sg13_lv model card.
@@ -106,23 +107,28 @@ The findings and their coverage are listed in the next table.
      - medium
      - Effective C and loss from driven transients at the model's amplitude,
        and a trapezoidal reference with steps of 1 ps or less.
-     - model_frequency row at typical and slow, 0.55% and 0.20%. The project
+     - model_frequency row at typical and slow, 0.18% and 0.19%. The project
        row reference_step reruns the reference with its window step halved:
-       0.0014% at both corners (CI run of commit 0ed78f9).
+       0.0008% at typical and 0.0015% at slow (release run of commit
+       aa3e8e6).
    * - D9
      - The CI budget summed to 84 to 95 CPU-minutes.
      - medium
      - Seeded, shorter windows, faults only on short rows.
-     - CI wall time is printed by ``.ci/run`` and kept in the README (350 s
-       on 8 cores for the first cut, 2359 s with the drawn blocks extracted,
-       each on a clean clone).
+     - CI wall and CPU time are printed by ``.ci/run`` and kept in the
+       README (350 s on 8 cores for the first cut, 2359 s with the drawn
+       blocks extracted, and 1348 s of wall time and 7969 s of CPU
+       time on commit d300d13, each on a clean clone).
    * - D10
      - The core needs about 0.15 pF per side, and the least overlap lies
        between codes 0, 1 and 2 at wcs.
      - low
      - Fixed capacitance re-estimated at 0.35 pF per side, varactor change of
        at least 33 fF per side.
-     - bands prints each adjacent overlap under its own name.
+     - bands prints each adjacent overlap under its own name. The least lies
+       between codes 0 and 1 at slow: 58.2 MHz in the release run of commit
+       aa3e8e6, and 57.6 to 58.5 MHz over 10 mismatch seeds in ``make
+       mismatch`` (extracted).
    * - R1
      - With the buffer sinks dead, the followers stop following and the
        divider sees no swing, yet every row reads only the tank and passes.
@@ -205,9 +211,10 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - The model adds the varactor gate resistors and vbv times the tuning
        slope.
      - A known-answer test of the frequency-noise term. At slow the gate
-       resistors give -103.4 dBc/Hz and vbv -110.4 dBc/Hz on their own, and
-       the total is -100.3 dBc/Hz, which meets phase_noise and misses the
-       stretch row (CI run of commit 0ed78f9).
+       resistors give -112.3 dBc/Hz and vbv -128.9 dBc/Hz on their own, held
+       by the rows gate_noise and vbv_noise, and the total is -104.5 dBc/Hz,
+       which meets phase_noise and the stretch row (release run of commit
+       aa3e8e6, model estimate from .noise).
    * - F5
      - The core bench read gm and vdss from device probes, which an extracted
        netlist renumbers.
@@ -309,13 +316,26 @@ others name their run.
      - The crossings record and the 40-seed mismatch run predate the coil's
        temperature coefficient and the new varactor and bias.
      - medium
-     - Open. Both are to be rerun on the final blocks before the release.
-     - Not yet run.
+     - Both were rerun on the circuits of commit 636e58d, and the crossings
+       record names its commit.
+     - ``make crossings`` (``doc/crossings.rst``): every row held at every
+       crossing but buffer_drive. ``make mismatch``: t90 of at most 7.63 ns
+       over 40 seeds at four corners, and a least overlap of at least
+       57.6 MHz over 10 seeds at slow (datasheet, section 11).
    * - H4
      - The release run ends SIGNOFF FAIL on buffer_drive.
      - medium
-     - Open. buffer_drive stays unmet and listed in signoff/pending.
-     - Not yet run.
+     - buffer_drive stays unmet and in ``signoff/pending``, and names as
+       out_of_reach the records of three attempts and two further looks
+       (design notes, 1.11). The fifth look found a push-pull buffer that
+       reaches the row only by adding 21 to 32 fF a side to the tank, which
+       needs the band plan changed and the bank redrawn, so the finding
+       stays open.
+     - ``make release`` on a clean clone of commit aa3e8e6: SIGNOFF PASS for
+       each drawn block, and SIGNOFF OPEN (exit 0) for the whole oscillator,
+       whose only open item is buffer_drive, printed as unmet and standing as
+       out of reach. Only SIGNOFF PASS is signed off, so the finding stays
+       open for the whole oscillator.
    * - H5
      - One osc run saved 86 MB.
      - low
