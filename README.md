@@ -17,7 +17,7 @@ hoylc is a 5.7 GHz LC voltage-controlled oscillator for the 5 GHz WLAN uplink sy
 
 ## Results
 
-Every figure below comes from the release run, `make release` (`signoff run --release` of every configuration) on a clean clone of commit aa3e8e6 with an empty HOME. It ended SIGNOFF PASS for each drawn block and SIGNOFF OPEN for the whole oscillator, whose one open item, buffer_drive, stands at the release as out of reach (its row names the records of its attempts). Only SIGNOFF PASS is signed off, so the whole oscillator is not signed off, and `make release` exited non-zero. CI repeats the same runs without the release bars, and its clean-clone run of commit d300d13 gave the same figures. The circuits have not changed since commit f45d5da, whose CI run gave the same figures too. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. The model rows come from the Python model of frequency, amplitude and phase noise (`python3 -m hoylc.model`), whose phase noise is an estimate built from .noise. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs).
+Every figure below comes from the release run, `make release` (`signoff run --release` of every configuration) on a clean clone of commit aa3e8e6 with an empty HOME. It ended SIGNOFF PASS for each drawn block and SIGNOFF OPEN for the whole oscillator, whose one open item, buffer_drive, stands at the release as out of reach (its row names the records of its attempts). Only SIGNOFF PASS is signed off, so the whole oscillator is not signed off, and `make release` exited non-zero. CI repeats the same runs without the release bars, and its clean-clone run of commit 28258a4 gave the same figures in every table. The circuits have not changed since commit f45d5da, whose CI run gave the same figures too. The core (vco_core), the band bank and the varactor are simulated from their layouts, drawn in Magic and extracted with capacitance only, and the bias block, the buffer and the coil model from their netlists. The model rows come from the Python model of frequency, amplitude and phase noise (`python3 -m hoylc.model`), whose phase noise is an estimate built from .noise. Each figure is the worst over the corners that its row names: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and slow_bcs (ss, 1.08 V, 85 C, bcs).
 
 | Row | Limit | Figure (worst corner) | Bench | Netlist | Status |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ At slow the phase-noise terms are, in dBc/Hz at 1 MHz: pair -108.3, tank -110.6,
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner, the model and its phase-noise contributions, power-down current, tuning range and slope at each code, output swing, the coil at each corner, the curves, the layouts, the corner crossings and mismatch, and the known limits. The design notes (`doc/design_notes.rst`) keep each failure met with its cause and fix, and the design review (`doc/design_review.rst`) each finding with the run that covers it.
 
-The release run took 1226 s of wall time and 7644 s of CPU time on 8 cores for the four configurations side by side, of which the whole oscillator's rows took 1033 s and its two planted faults 192 s; short scratch simulations of the buffer ran beside it for part of that time. The whole of `.ci/run` on the clean clone of commit d300d13 took 1348 s of wall time and 7969 s of CPU time (user and system, children included) on 8 cores, with nothing else running beside it: the README's run command, pytest (253 passed), and the sign-off of every configuration, the four side by side. Both are within the aims of 25 minutes and 3 CPU-hours. `.ci/run` prints its wall and CPU time at its end. The one open item, with its reason, is listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet and held out of reach by its records (datasheet, known limits). The corner crossings (`make crossings`, `doc/crossings.rst`) and the mismatch runs (`make mismatch`, 40 start-up seeds at four corners and 10 band seeds at slow) were run on the circuits of commit 636e58d, the same as this release's: every row held at every crossing but buffer_drive, and every seed met its rows (datasheet, section 11).
+The release run took 1226 s of wall time and 7644 s of CPU time on 8 cores for the four configurations side by side, of which the whole oscillator's rows took 1033 s and its two planted faults 192 s; short scratch simulations of the buffer ran beside it for part of that time. The whole of `.ci/run` on the clean clone of commit 28258a4 took 1389 s of wall time and 8074 s of CPU time (user and system, children included) on 8 cores, with nothing else running beside it: the README's run command, pytest (259 passed), and the sign-off of every configuration, the four side by side, of which the whole oscillator's rows took 1064 s and its two planted faults 190 s. The only change to a configuration after the release run is a fifth record named by buffer_drive's out_of_reach, which that CI run read. Both are within the aims of 25 minutes and 3 CPU-hours. `.ci/run` prints its wall and CPU time at its end. The one open item, with its reason, is listed in `signoff/pending`: the buffer's 0.8 output ratio, unmet and held out of reach by its records (datasheet, known limits). The corner crossings (`make crossings`, `doc/crossings.rst`) and the mismatch runs (`make mismatch`, 40 start-up seeds at four corners and 10 band seeds at slow) were run on the circuits of commit 636e58d, the same as this release's: every row held at every crossing but buffer_drive, and every seed met its rows (datasheet, section 11).
 
 hoylc has no logic, so the specification's logic rows and its planted logic fault do not apply. Its planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, caught by coil_netlist at 7.1 to 7.2%, because it parts the netlist from the spiral equations that the model uses), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
 
