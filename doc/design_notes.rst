@@ -423,7 +423,7 @@ some 50 us after each start, which the oscillating benches are too short to
 see. The datasheet states it among the known limits.
 
 1.35 Tail noise through the pushing
-----------------------------------
+-----------------------------------
 
 The model's pushing term reads the frequency's slope against the
 tail current from two solves at plus and minus 2% of the tail. At typical the
@@ -507,7 +507,7 @@ do not reach. At slow_cold the pass gates reach 230 kohm, so a band switch
 settles slowly there (not simulated).
 
 1.37 Pushing solve at its drive frequency
-----------------------------------------
+-----------------------------------------
 
 The first pushing solve ran one pass at the nominal solution's frequency. At
 typical the 2% push moved the frequency by 3.5e-4, more than the passes'

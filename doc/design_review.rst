@@ -100,7 +100,9 @@ The findings and their coverage are listed in the next table.
        netlist.
      - medium
      - Every start-up measure reads node voltages of the top level.
-     - startup row on the extracted core, once it is drawn.
+     - The rows startup and startup_mismatch on the extracted core at every
+       corner of their rows: t90 of at most 6.95 ns, and 7.63 ns over 10
+       seeds (release run of commit aa3e8e6, extracted).
    * - D8
      - The 1% model budget left out the reference transient's own integration
        error and the large-signal capacitance of the core and varactor.
@@ -229,17 +231,20 @@ with capacitance only, and the rest of the oscillator on its schematic.
        bench's 1 kohm feed.
      - medium
      - A 1 kohm rppd and a 1 pF cap_cmim at the varactor hold the varactors'
-       tuning node. The resistor is common to both sides, so its noise stays
-       12 dB under the two 30 kohm gate resistors.
+       tuning node. The resistor is common to both sides, and its noise is counted
+       in the model's tuning-filter term, -116.9 dBc/Hz at slow (release run of
+       commit aa3e8e6, model estimate from .noise).
      - osc prints ``vtune_ripple_mvpp``, held to 10 mVpp by the project's row
-       vtune_ripple at every corner.
+       vtune_ripple at every corner: at most 7.1 mVpp, at fast (release run
+       of commit aa3e8e6, extracted).
    * - F7
      - The vtune-end stress runs lasted 12 ns, while the varactor and buffer
        gates settle with a time constant near 16 ns.
      - medium
-     - The vtune-end runs last 90 ns and must pass the same swing and
-       frequency settling rules as the running point before their stress
-       counts.
+     - The vtune-end runs must pass the same swing and frequency settling
+       rules as the running point before their stress counts. They lasted
+       90 ns until the varactor gate bias was cut to a time constant of 3.1
+       to 4.5 ns (H1), and now last 40 ns.
      - device_stress at every corner, and osc at typical transistors, 1.32 V
        and -20 C in ``make crossings`` (1.47 V on commit 636e58d, drawn blocks
        extracted).
@@ -255,10 +260,12 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - ``wrdata ... all`` wrote every device-internal vector, 65 MB for one
        startup run.
      - low
-     - The decks save node voltages and source currents only, and osc keeps
-       the last 25 ns of each run. bank.sp and buffer.sp lost their own
-       stress code.
-     - One startup run writes 22 MB. The CI run's wall time is in the README.
+     - The decks save node voltages and source currents only, and the
+       oscillating decks keep only the window that their measures read (H5).
+       bank.sp and buffer.sp lost their own stress code.
+     - At slow the startup run's folder holds 41 MB and the osc run's 46 MB
+       (release run of commit aa3e8e6). The CI run's wall time is in the
+       README.
 
 
 4. Review of the drawn stage and the phase-noise budget
