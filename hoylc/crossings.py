@@ -120,7 +120,7 @@ def table(header, rows):
     return lines + [""]
 
 
-def record(folder, names, config=CONFIG, run="an unnamed tree"):
+def record(folder, names, config=CONFIG, *, run):
     logs = {name: read_log(Path(folder) / f"{name}.log") for name in names}
     corners = corner_table(config)
     missing = [name for name in names if name not in corners]

@@ -28,7 +28,7 @@ def test_log_figures_rows_and_failures():
 
 def test_record_keeps_misses_and_failures_in_both_orders():
     for order in (["hot", "cold"], ["cold", "hot"]):
-        text = crossings.record(CASES, order, CORNERS)
+        text = crossings.record(CASES, order, CORNERS, run="abc1234")
         assert "device_stress at hot" in text
         assert "- bands at hot: the post of bench bands exited with 1" in text
         assert "1.61 (missed)" in text and "1.21 (met)" in text
@@ -45,7 +45,7 @@ def test_row_of_a_bench_without_cells(tmp_path):
 
 
 def test_figure_not_run_reads_none():
-    text = crossings.record(CASES, ["cold"], CORNERS)
+    text = crossings.record(CASES, ["cold"], CORNERS, run="abc1234")
     assert "   * - bands.fmin_ghz\n     - none" in text
     assert "No bench failed to run." in text
 
@@ -66,13 +66,13 @@ def test_time_out_and_unmeasured_row_are_recorded_as_failures(tmp_path):
 
 def test_missing_log_fails():
     with pytest.raises(RecordError, match="no such log"):
-        crossings.record(CASES, ["hot", "absent"], CORNERS)
+        crossings.record(CASES, ["hot", "absent"], CORNERS, run="abc1234")
 
 
 def test_unknown_corner_fails(tmp_path):
     (tmp_path / "other.log").write_text((CASES / "cold.log").read_text())
     with pytest.raises(RecordError, match="no corner other"):
-        crossings.record(tmp_path, ["other"], CORNERS)
+        crossings.record(tmp_path, ["other"], CORNERS, run="abc1234")
 
 
 @pytest.mark.parametrize("line", ["Traceback (most recent call last):", "core cold: gm_ratio=fast"])
