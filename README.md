@@ -38,7 +38,7 @@ Every figure below comes from the release run, `make release` (`signoff run --re
 | vbv_noise (project), filtered vbv at slow | at most -118 dBc/Hz | -128.9 dBc/Hz | model | model estimate from .noise | met |
 | pushing_noise (project), tail noise through the pushing at slow | at most -112 dBc/Hz | -130.3 dBc/Hz | model | model estimate from .noise | met |
 | vbv_leakage (project), drop across the vbv filter resistor | at most 2 mV | 0.0004 mV (slow_cold) | bias | schematic | met |
-| buffer_drive (project), output over tank swing | at least 0.8 | 0.591 (slow_bcs) | osc | extracted | unmet, held out of reach by three recorded attempts and a fourth look |
+| buffer_drive (project), output over tank swing | at least 0.8 | 0.591 (slow_bcs) | osc | extracted | unmet, held out of reach by three recorded attempts and two further looks (datasheet, known limits) |
 | buffer_swing (project), output swing | at least 400 mVpp | 668 mVpp (slow) | osc | extracted | met |
 | device_stress (project), any two MOS terminals, settled runs | at most 1.6 V | 1.47 V (fast) | osc | extracted | met |
 | enable_stress (project), the same through enable | at most 1.6 V | 1.41 V (fast) | startup | extracted | met |
