@@ -8,7 +8,7 @@
 set cap_w     {4.6 6.38 8.97}   ;# XC<N>P, XC<N>N unit MIMs
 set switch_w  {14.3 28.6 57.2}  ;# XMS<N> total width
 set switch_nf {7 13 25}         ;# odd, so sp and sn get equal diffusion
-set fixed_w   4.1               ;# XCFA, XCFB fixed MIM pair
+set fixed_w   3.74              ;# XCFA, XCFB fixed MIM pair
 set mos_l     0.13
 set pull_w    1.0               ;# XMD<N>P, XMD<N>N DC pull-downs
 set pass_w    0.5               ;# XMT<N>N, XMT<N>P mid-rail pass gate

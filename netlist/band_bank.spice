@@ -74,11 +74,13 @@ XMT2P mid2 on2   vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 XCM2  mid2 vss cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------------------
-* Fixed band origin, 104 fF per side
+* Fixed band origin, 86 fF per side
 * ---------------------------------------------------------------------------
 * Two capacitors in opposite senses keep the plate parasitics alike on both
-* tank nodes.
-XCFA  tankp tankn cap_cmim w=4.1u l=4.1u           ; centres the extracted bands between the crossings
-XCFB  tankn tankp cap_cmim w=4.1u l=4.1u
+* tank nodes. The pair gives up about the 17 fF a side that the buffer's
+* push-pull sinks add to the tank, so the bands stay where the crossings
+* put them.
+XCFA  tankp tankn cap_cmim w=3.74u l=3.74u         ; centres the extracted bands between the crossings
+XCFB  tankn tankp cap_cmim w=3.74u l=3.74u
 
 .ends band_bank
