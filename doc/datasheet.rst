@@ -15,7 +15,8 @@ NMOS pair cancels the loss of a symmetric centre-tapped TopMetal2 spiral, and
 a switched PMOS tail feeds the pair through the centre tap. A 3-bit bank of
 cap_cmim units selects one of eight bands, and an AC-coupled nMOS varactor
 tunes within the band. NMOS source followers, AC-coupled from the tank, drive
-a divider input of 40 fF per side. A mirror bias from a reference current
+a divider input of 40 fF per side, each pulled down by a sink whose gate is
+AC-coupled from the opposite tank node (push-pull). A mirror bias from a reference current
 sets every current. The tail's gate bias vbp and the varactor's gate bias vbv
 are each filtered by a resistor of about 0.5 Mohm into a MIM capacitor, so
 that neither the reference diode's flicker nor the divider's noise reaches

@@ -101,9 +101,10 @@ resistors. The osc and bands runs were lengthened to 70 ns so that two windows
 ----------------------------------------------
 
 The plan gives the buffer an output swing of at least 0.8 of the tank swing
-into 40 fF per side, kept as the project's row buffer_drive. It is not met, and
-the records below hold it out of reach. The attempts and their figures are
-listed below (out_ratio from osc unless a note says otherwise).
+into 40 fF per side, kept as the project's row buffer_drive. It was missed by
+the first three attempts and held out of reach after two looks, and the sixth
+attempt meets it. The attempts and their figures are listed below (out_ratio
+from osc unless a note says otherwise).
 
 1. NMOS followers as planned, with the 1.5 mA tail: 0.60 at typical and 0.49
    at slow. Sizing in a scratch AC deck of the buffer alone (follower 24 um to
@@ -146,10 +147,30 @@ to 32 fF a side to the tank, which moved the frequency at band code 4 down by
 123 MHz at fast, while the landed band plan keeps only 147 MHz over the top
 limit at the fast_wcs crossing; and its gate bias did not settle within the
 osc bench's windows at slow_bcs. Taking it needs the bank's fixed capacitance
-cut and the bank redrawn, a change of the band plan that was not made in this
-release. Each attempt and look has its own record in ``doc/attempts``, which
-the row buffer_drive names as out_of_reach in the oscillator's configuration;
-the row stays in ``signoff/pending`` with its best figure.
+cut and the bank redrawn, a change of the band plan that was not made in that
+release.
+
+The sixth attempt took the push-pull form into the oscillator, with the short
+sinks' gate bias returning in 6 ns, and first read 0.733 at slow_bcs (16 um)
+and 0.743 (24 um), short again. The slow_bcs waveform gave two causes. The
+follower still carried the mirrored half-sink's 0.5 mA at the top of its
+output, where the short sink is off, so its Vgs there stayed at 0.72 V. And
+its gate ran 46 mV under its bias in the settled windows. The gates start low
+when the swing begins, and the 2 pF and 100 kohm of note 1.36 return them over
+200 ns, long after the windows at 30 to 45 ns. The mirror floor was cut to 4
+um (0.1 mA), the short sink does the rest of the pulling down, and the
+follower gates now couple through 0.49 pF with 20 kohm, which returns them in
+about 10 ns, before the windows, at the cost of about 1.5% of the tank swing.
+The level-shift resistor went from 5 to 7.5 kohm. The row then read 0.865 at
+slow_bcs and 0.893 to 1.014 at the other corners (scratch copy). The buffer
+adds about 17 fF a side more than before, which moved the band code 4
+frequency down by about 97 MHz at every corner, and the bank's fixed pair was
+cut from 104 to 86 fF a side (3.74 um square, bank redrawn) to give it back.
+Band code 4 then ran at 5.705 GHz at typical against 5.712 GHz, and 5.399 GHz
+at the bottom of slow_bcs and 6.173 GHz at the top of fast. The buffer draws
+less than before, about 1 mA in all at slow instead of 1.6 mA. Each attempt
+and look has its own record in ``doc/attempts``, the sixth with every case
+that was run.
 
 1.12 Core gain margin below the planned factor of 3
 ---------------------------------------------------
@@ -494,8 +515,9 @@ about 3 ns. The buffer's gate bias now follows the tank's own DC level
 through a PMOS level shift. Because at slow the idle tank level is too close
 to vdd for the bias to follow, the gates start about 35 mV low, and 2 pF
 coupling with 100 kohm gate resistors spreads that remainder over about
-200 ns, where it moves the frequency by under 0.1 MHz in 10 ns. The worst
-drift is now 0.17 MHz at slow, 0.15 MHz at fast and 0.29 MHz at slow_cold over
+200 ns, where it moves the frequency by under 0.1 MHz in 10 ns (since
+replaced by a 10 ns return, which ends before the windows, note 1.11). The
+worst drift is now 0.17 MHz at slow, 0.15 MHz at fast and 0.29 MHz at slow_cold over
 every code and both vtune ends (bands, 30 ns, extracted), so the bands and
 tune points run 30 ns and the osc runs 45 ns and 40 ns. The bank's capacitance
 moved by at most 0.32 fF (code 7), the loss that the bank and buffer add at

@@ -52,9 +52,9 @@ XMSP  outp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2     ; 2 bias units, 0.1 mA,
 XMSN  outn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMAP  outp ap vss vss sg13_lv_nmos w=16u l=0.13u ng=8    ; short sink, pulls outp as tankn rises
 XMAN  outn an vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-XCAP  tankn ap cap_cmim w=14u l=14u                ; 0.3 pF, coupling ratio about 0.9
-XCAN  tankp an cap_cmim w=14u l=14u
-XRAP  ap vbn vss rhigh w=0.5u l=6.66u b=0          ; 20 kohm, 6 ns, returns from the tank's common-mode step before the windows
+XCAP  tankn ap cap_cmim w=10u l=10u                ; 0.15 pF, coupling ratio about 0.83
+XCAN  tankp an cap_cmim w=10u l=10u
+XRAP  ap vbn vss rhigh w=0.5u l=6.66u b=0          ; 20 kohm, 3 ns, so the tank's common-mode step has gone before the windows
 XRAN  an vbn vss rhigh w=0.5u l=6.66u b=0
 
 * ---------------------------------------------------------------------------
