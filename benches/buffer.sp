@@ -38,8 +38,7 @@ let scratch = imag(iside/v(tankp))/$omega*1e15
 echo "tank_load_ff = $&scratch"
 
 * Gain at 0.3 V peak per side. The gate biases return from the swing's start
-* with time constants of 6 to 10 ns, and the coupling capacitors from the
-* idle level over some hundreds of ns, so the window is taken after 1 us.
+* within about 10 ns, long before the window at 1 us.
 tran 2p 1000n 996n 2p
 let vin  = v(tankp) - v(tankn)
 let vout = v(outp) - v(outn)

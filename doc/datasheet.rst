@@ -150,11 +150,9 @@ extraction rules).
 
 Every row of the specification and of the project is given in the next table
 with its limit and its figure at each corner, from the release run of commit
-aa3e8e6 (``make release``, ``signoff run signoff/hoylc.toml --release`` on a
-clean clone). Every table of sections 4 to 7 was printed again from that run
-and compared with the one printed from the clean-clone CI run of commit
-e128c76, and they are the same, because the circuits have not changed since
-commit f45d5da. A row held at fewer corners reads "not run" at
+1047afb (``make release``, ``signoff run signoff/hoylc.toml --release`` on a
+clean clone), which ended SIGNOFF PASS. Every table of sections 4 to 7 was
+printed from that run. A row held at fewer corners reads "not run" at
 the others, and a mismatch row gives its worst seed. The model rows come from
 the Python model (section 5), whose block simulations and reference transient
 use the same netlists as the other rows. signoff labels a figure "schematic"
@@ -176,7 +174,7 @@ block, the buffer and the coil are netlists. The table is printed by
      - Netlist
    * - function_typical
      - at least 400 mVpp
-     - 1454
+     - 1410
      - not run
      - not run
      - not run
@@ -184,63 +182,63 @@ block, the buffer and the coil are netlists. The table is printed by
      - schematic
    * - function
      - at least 400 mVpp
-     - 1454
-     - 1048
-     - 1377
-     - 1707
-     - 1555
+     - 1410
+     - 1018
+     - 1349
+     - 1649
+     - 1482
      - schematic
    * - startup
      - at most 40 ns
-     - 3.817
-     - 6.95
-     - 4.206
+     - 3.905
+     - 7.134
+     - 4.198
      - 2.783
-     - 3.954
+     - 4.046
      - schematic
    * - startup_mismatch
      - at most 40 ns
-     - 3.917 (10 seeds)
-     - 7.626 (10 seeds)
-     - 4.59 (10 seeds)
+     - 4.005 (10 seeds)
+     - 7.806 (10 seeds)
+     - 4.582 (10 seeds)
      - 2.955 (10 seeds)
      - not run
      - schematic
    * - band_overlap
      - at least 20 MHz
-     - 81.08
-     - 58.18
-     - 62.72
-     - 102.9
-     - 88.55
+     - 80.81
+     - 58.13
+     - 62.73
+     - 102.3
+     - 88.5
      - schematic
    * - band_low
      - at most 5.5 GHz
-     - 5.238
-     - 5.094
-     - 5.11
-     - 5.335
-     - 5.409
+     - 5.235
+     - 5.101
+     - 5.115
+     - 5.327
+     - 5.406
      - schematic
    * - band_high
      - at least 5.9 GHz
-     - 6.169
-     - 6.092
-     - 6.093
-     - 6.179
-     - 6.283
+     - 6.172
+     - 6.105
+     - 6.105
+     - 6.182
+     - 6.289
      - schematic
    * - swing
      - at least 400 mVpp
      - not run
-     - 799.1
+     - 779.2
      - not run
      - not run
      - not run
      - schematic
    * - power
      - at most 10 mW
-     - 3.407
+     - 2.504
      - not run
      - not run
      - not run
@@ -249,7 +247,7 @@ block, the buffer and the coil are netlists. The table is printed by
    * - phase_noise
      - at most -96 dBc/Hz
      - not run
-     - -104.5
+     - -104.2
      - not run
      - not run
      - not run
@@ -257,71 +255,71 @@ block, the buffer and the coil are netlists. The table is printed by
    * - phase_noise_stretch
      - at most -102 dBc/Hz, stretch
      - not run
-     - -104.5
+     - -104.2
      - not run
      - not run
      - not run
      - model and schematic
    * - model_frequency
      - at most 1 %
-     - 0.1811
-     - 0.1927
+     - 0.1846
+     - 0.1866
      - not run
      - not run
      - not run
      - model and schematic
    * - buffer_drive
      - at least 0.8
-     - 0.6671
-     - 0.6371
-     - 0.6111
-     - 0.7048
-     - 0.5909
+     - 0.9216
+     - 0.9862
+     - 0.8749
+     - 0.9151
+     - 0.8533
      - schematic
    * - buffer_swing
      - at least 400 mVpp
-     - 969.7
-     - 667.6
-     - 841.2
-     - 1203
-     - 918.6
+     - 1300
+     - 1004
+     - 1180
+     - 1509
+     - 1265
      - schematic
    * - device_stress
      - at most 1.6 V
+     - 1.342
+     - 1.231
+     - 1.319
+     - 1.447
      - 1.335
-     - 1.198
-     - 1.299
-     - 1.474
-     - 1.317
      - schematic
    * - vtune_ripple
      - at most 10 mVpp
-     - 4.234
-     - 2.193
-     - 3.502
-     - 7.111
-     - 4.957
+     - 3.808
+     - 1.998
+     - 3.229
+     - 6.323
+     - 4.379
      - schematic
    * - powerdown_swing
      - at most 1 mVpp
      - 0
      - 0
+     - 1e-08
      - 0
      - 0
-     - 4e-08
      - schematic
    * - reference_step
      - at most 0.05 %
-     - 0.0008086
-     - 0.001503
+     - 0.000709
+     - 0.001627
      - not run
      - not run
      - not run
      - model and schematic
    * - model_amplitude
      - at most 5 %
-     - 0.1003
-     - 0.5369
+     - 0.3615
+     - 0.7012
      - not run
      - not run
      - not run
@@ -329,7 +327,7 @@ block, the buffer and the coil are netlists. The table is printed by
    * - gate_noise
      - at most -110 dBc/Hz
      - not run
-     - -112.3
+     - -112.1
      - not run
      - not run
      - not run
@@ -337,7 +335,7 @@ block, the buffer and the coil are netlists. The table is printed by
    * - vbv_noise
      - at most -118 dBc/Hz
      - not run
-     - -128.9
+     - -128.7
      - not run
      - not run
      - not run
@@ -345,7 +343,7 @@ block, the buffer and the coil are netlists. The table is printed by
    * - pushing_noise
      - at most -112 dBc/Hz
      - not run
-     - -130.3
+     - -132.4
      - not run
      - not run
      - not run
@@ -368,15 +366,14 @@ block, the buffer and the coil are netlists. The table is printed by
      - schematic
    * - enable_stress
      - at most 1.6 V
-     - 1.279
-     - 1.206
-     - 1.295
-     - 1.414
-     - 1.304
+     - 1.293
+     - 1.198
+     - 1.288
+     - 1.395
+     - 1.291
      - schematic
 
-Where a row is missed, section 12 gives its reason. The rows phase_noise,
-model_frequency and model_amplitude are met, and so is the stretch goal
+Every row is met at every corner that it names, and so is the stretch goal
 phase_noise_stretch, which is printed only (section 5.3).
 
 4.2 Running figures at each corner
@@ -398,46 +395,46 @@ in the next table, from the same run. The output swing is differential, into
      - slow_bcs
    * - freq_ghz
      - 5.712
-     - 5.605
-     - 5.614
-     - 5.759
-     - 5.86
+     - 5.615
+     - 5.623
+     - 5.755
+     - 5.861
    * - swing_mvpp
-     - 1454
-     - 1048
-     - 1377
-     - 1707
-     - 1555
+     - 1410
+     - 1018
+     - 1349
+     - 1649
+     - 1482
    * - out_mvpp
-     - 969.7
-     - 667.6
-     - 841.2
-     - 1203
-     - 918.6
+     - 1300
+     - 1004
+     - 1180
+     - 1509
+     - 1265
    * - out_ratio
-     - 0.6671
-     - 0.6371
-     - 0.6111
-     - 0.7048
-     - 0.5909
+     - 0.9216
+     - 0.9862
+     - 0.8749
+     - 0.9151
+     - 0.8533
    * - power_mw
-     - 3.407
-     - 2.805
-     - 2.631
-     - 4.115
-     - 2.735
+     - 2.504
+     - 2.069
+     - 1.916
+     - 3.044
+     - 2.086
    * - vtune_ripple_mvpp
-     - 4.234
-     - 2.193
-     - 3.502
-     - 7.111
-     - 4.957
+     - 3.808
+     - 1.998
+     - 3.229
+     - 6.323
+     - 4.379
    * - stress_v
+     - 1.342
+     - 1.231
+     - 1.319
+     - 1.447
      - 1.335
-     - 1.198
-     - 1.299
-     - 1.474
-     - 1.317
 
 The start-up figures are given in the next table (startup bench, band code 0).
 
@@ -451,35 +448,35 @@ The start-up figures are given in the next table (startup bench, band code 0).
      - fast
      - slow_bcs
    * - t90_ns
-     - 3.817
-     - 6.95
-     - 4.206
+     - 3.905
+     - 7.134
+     - 4.198
      - 2.783
-     - 3.954
+     - 4.046
    * - settled_mvpp
-     - 1302
-     - 820
-     - 1156
-     - 1620
-     - 1402
+     - 1267
+     - 798.9
+     - 1132
+     - 1565
+     - 1336
    * - seed_uv
-     - 2910
-     - 649.4
-     - 1858
-     - 1.04e+04
-     - 2359
+     - 2857
+     - 621.7
+     - 1800
+     - 9852
+     - 2177
    * - growth_ns
-     - 0.4286
-     - 0.7724
+     - 0.4309
+     - 0.826
      - 0.4889
-     - 0.2679
-     - 0.4152
+     - 0.3125
+     - 0.4175
    * - stress_v
-     - 1.279
-     - 1.206
-     - 1.295
-     - 1.414
-     - 1.304
+     - 1.293
+     - 1.198
+     - 1.288
+     - 1.395
+     - 1.291
 
 5. Phase noise and the oscillator model
 =======================================
@@ -527,106 +524,108 @@ table, from the model bench at typical and slow in the same release run.
      - slow
    * - freq_ghz
      - 5.732
-     - 5.625
+     - 5.635
    * - ref_freq_ghz
      - 5.722
-     - 5.614
+     - 5.625
    * - freq_error_pct
-     - 0.1811
-     - 0.1927
+     - 0.1846
+     - 0.1866
    * - step_shift_pct
-     - 0.0008086
-     - 0.001503
+     - 0.000709
+     - 0.001627
    * - amplitude_mvpp
-     - 1455
-     - 1045
+     - 1408
+     - 1013
    * - ref_swing_mvpp
-     - 1457
-     - 1050
+     - 1413
+     - 1021
    * - amplitude_error_pct
-     - 0.1003
-     - 0.5369
+     - 0.3615
+     - 0.7012
    * - current_limit_mvpp
-     - 1242
-     - 858.9
+     - 1201
+     - 844
    * - voltage_limit_mvpp
-     - 1651
-     - 1812
+     - 1652
+     - 1830
    * - tail_ma
      - 0.9007
-     - 0.8546
+     - 0.854
    * - rp_ohm
-     - 1083
-     - 789.3
+     - 1047
+     - 776.2
    * - q_loaded
-     - 9.888
-     - 7.242
+     - 9.555
+     - 7.11
    * - excess_gain
-     - 0.9998
+     - 0.9999
      - 1
    * - signal_power_mw
-     - 0.2444
-     - 0.1728
+     - 0.2368
+     - 0.1654
    * - noise_factor_db
-     - 6.241
-     - 4.965
+     - 6.128
+     - 4.915
    * - tuning_slope_mhz_per_v
-     - 382
-     - 441.2
+     - 391.5
+     - 452
    * - pushing_mhz_per_ma
-     - -87.3
-     - 11.13
+     - -76.63
+     - 8.731
    * - tail_noise_1mhz_pa
      - 42.46
      - 38.94
    * - pn_1mhz_dbc
-     - -106.3
-     - -104.5
+     - -106.4
+     - -104.2
    * - fom_dbc
-     - -181.1
-     - -179.9
+     - -181.2
+     - -179.6
    * - c_core_ff
-     - 66.58
-     - 63.72
+     - 66.22
+     - 63.82
    * - c_bank_ff
-     - 126.3
-     - 136.8
+     - 117.5
+     - 127.2
    * - c_varactor_ff
-     - 22.04
-     - 21.06
+     - 21.97
+     - 21.02
    * - c_buffer_ff
-     - 11.18
-     - 11.48
+     - 20.38
+     - 20.14
    * - c_wiring_ff
      - 10
      - 11
    * - g_core_us
-     - -922.9
-     - -1267
+     - -955
+     - -1288
    * - g_bank_us
-     - 56.54
-     - 83.91
+     - 56.56
+     - 84.1
    * - g_varactor_us
-     - 73.07
-     - 62.16
+     - 72.25
+     - 62.59
    * - g_buffer_us
-     - -53.91
-     - -55.52
+     - -20.95
+     - -30.95
    * - g_wiring_us
      - 0.01453
-     - 0.01806
+     - 0.01545
 
 The figures carry the benches' names, with the unit as the suffix. The
 frequency error is 0.18% at typical and 0.19% at slow, inside the row's 1%,
 and halving the reference's window step moves its frequency by at most
-0.0015%. The describing-function amplitude reads 0.10% (typical) and 0.54%
+0.0016%. The describing-function amplitude reads 0.36% (typical) and 0.70%
 (slow) from the reference transient's swing, inside the row's 5%. The
 current-limited (2/pi) I_tail R_p and voltage-limited (2 V_ct) swings are
 printed as cross-checks, and at both corners the swing is current-limited. At
 the model's amplitude the core's conductance cancels the tank loss, so
-excess_gain reads 1. The pushing slope is -87.3 MHz/mA at typical and
-+11.1 MHz/mA at slow, and the tail's density at 1 MHz is 42.5 and
-38.9 pA/sqrt(Hz). The figure of merit (fom_dbc) takes the core's tail current
+excess_gain reads 1. The pushing slope is -76.6 MHz/mA at typical and
++8.7 MHz/mA at slow, and the tail's density at 1 MHz is 42.5 and
+38.9 pA/sqrt(Hz). The buffer's conductance is negative (about -21 and
+-31 uS), because a source follower with a capacitive load gives a negative
+input conductance, so it adds no loss to the tank. The figure of merit (fom_dbc) takes the core's tail current
 times vdd as its power.
 
 5.3 Phase-noise contributions
@@ -647,41 +646,40 @@ path.
      - typical
      - slow
    * - pn_tank_dbc
-     - -115.5
-     - -110.6
+     - -115
+     - -110.3
    * - pn_pair_dbc
-     - -111.5
-     - -108.3
+     - -111.2
+     - -108.1
    * - pn_tail_dbc
-     - -117
-     - -114.2
+     - -116.7
+     - -113.9
    * - pn_varactor_gates_dbc
-     - -114.7
-     - -112.3
+     - -114.5
+     - -112.1
    * - pn_vbv_dbc
-     - -129.7
-     - -128.9
+     - -129.5
+     - -128.7
    * - pn_tuning_filter_dbc
-     - -119.3
-     - -116.9
+     - -119.1
+     - -116.7
    * - pn_pushing_dbc
-     - -111.6
-     - -130.3
+     - -112.8
+     - -132.4
    * - pn_1mhz_dbc
-     - -106.3
-     - -104.5
+     - -106.4
+     - -104.2
 
-At slow the estimate of -104.5 dBc/Hz meets the row's -96 dBc/Hz and the
-stretch goal of -102 dBc/Hz. The pair is now the largest term. The varactor
-gate resistors, at -112.3 dBc/Hz, are held to -110 dBc/Hz by the row
+At slow the estimate of -104.2 dBc/Hz meets the row's -96 dBc/Hz and the
+stretch goal of -102 dBc/Hz. The pair is the largest term. The varactor
+gate resistors, at -112.1 dBc/Hz, are held to -110 dBc/Hz by the row
 gate_noise, vbv to -118 dBc/Hz by vbv_noise and the pushing to -112 dBc/Hz by
 pushing_noise, each at slow. vbv's term is the summed share of the bias
 block's devices in one .noise run of the tuning path. At typical the pushing
-(-111.6 dBc/Hz) is the second term after the pair (section 12). Phase noise against
-offset, with each contribution, is drawn in ``doc/phase_noise.png``
-(``python3 -m hoylc.plots noise``, from the model's ``model.json`` of
-the release run of commit aa3e8e6 at slow, which draws the same file as those
-of the CI runs of commits e128c76 and f45d5da).
+(-112.8 dBc/Hz) is the second term after the pair (section 12). Phase noise
+against offset, with each contribution, is drawn in ``doc/phase_noise.png``
+(``python3 -m hoylc.plots noise``, from the model's ``model.json`` of the
+release run of commit 1047afb at slow).
 
 .. image:: phase_noise.png
 
@@ -690,12 +688,12 @@ of the CI runs of commits e128c76 and f45d5da).
 
 ``make model-codes`` runs the model against the transistors at band codes 0
 and 7 and vtune = vdd/2, once outside CI. The results are given in the next
-table, from ``make model-codes`` on commit aa3e8e6 with the drawn blocks
+table, from ``make model-codes`` on commit 1047afb with the drawn blocks
 extracted (model, and the reference transient on the extracted blocks). The
-model held within 0.25% of the transistors' frequency and 0.9% of their swing
-at both ends of the band plan. The pushing term reads -107.5 dBc/Hz at
-typical and code 7, where the swing is largest and nearest its voltage limit;
-the row pushing_noise holds it at slow and code 4 only (section 12).
+model held within 0.25% of the transistors' frequency and 1.0% of their swing
+at both ends of the band plan. The pushing term reads -109.1 dBc/Hz at
+typical and code 7, where the swing is largest and nearest its voltage limit.
+The row pushing_noise holds it at slow and code 4 only (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -713,48 +711,48 @@ the row pushing_noise holds it at slow and code 4 only (section 12).
      - Pushing term (dBc/Hz)
    * - typical
      - 0
-     - 5.3419
-     - 5.3336
-     - 0.16
-     - 1300
-     - 1306
-     - 0.46
-     - 339
-     - -107.7
-     - -118.1
+     - 5.3401
+     - 5.3319
+     - 0.15
+     - 1260
+     - 1268
+     - 0.65
+     - 346
+     - -107.5
+     - -118.5
    * - typical
      - 7
-     - 6.0823
-     - 6.0679
-     - 0.24
-     - 1574
-     - 1572
-     - 0.15
-     - 428
-     - -104.4
-     - -107.5
+     - 6.0865
+     - 6.0714
+     - 0.25
+     - 1520
+     - 1523
+     - 0.19
+     - 440
+     - -104.9
+     - -109.1
    * - slow
      - 0
-     - 5.1945
-     - 5.1864
-     - 0.16
-     - 817
-     - 824
-     - 0.88
-     - 410
-     - -103.7
-     - -118.2
+     - 5.2015
+     - 5.1938
+     - 0.15
+     - 795
+     - 803
+     - 1.00
+     - 417
+     - -103.4
+     - -118.7
    * - slow
      - 7
-     - 6.0175
-     - 6.0048
+     - 6.0309
+     - 6.0182
      - 0.21
-     - 1257
-     - 1259
-     - 0.20
-     - 470
-     - -104.8
-     - -120.6
+     - 1218
+     - 1222
+     - 0.37
+     - 484
+     - -104.5
+     - -120.4
 
 6. Power-down
 =============
@@ -775,17 +773,17 @@ current includes the 50 uA reference.
      - fast
      - slow_bcs
    * - idd_ua
-     - 201.4
-     - 177.8
-     - 164.5
-     - 233.8
-     - 186.8
+     - 201.2
+     - 177.5
+     - 163.8
+     - 233.6
+     - 186.2
    * - swing_mvpp
      - 0
      - 0
+     - 1e-08
      - 0
      - 0
-     - 4e-08
 
 7. Tuning
 =========
@@ -804,60 +802,60 @@ slope (the span over vdd).
      - fast
      - slow_bcs
    * - 0
-     - 5.238 to 5.404 (139 MHz/V)
-     - 5.094 to 5.245 (140 MHz/V)
-     - 5.110 to 5.263 (142 MHz/V)
-     - 5.335 to 5.513 (135 MHz/V)
-     - 5.409 to 5.577 (156 MHz/V)
+     - 5.235 to 5.401 (138 MHz/V)
+     - 5.101 to 5.252 (140 MHz/V)
+     - 5.115 to 5.269 (142 MHz/V)
+     - 5.327 to 5.505 (135 MHz/V)
+     - 5.406 to 5.575 (156 MHz/V)
    * - 1
-     - 5.323 to 5.497 (145 MHz/V)
-     - 5.187 to 5.345 (147 MHz/V)
-     - 5.201 to 5.362 (149 MHz/V)
-     - 5.410 to 5.596 (141 MHz/V)
-     - 5.489 to 5.664 (163 MHz/V)
+     - 5.321 to 5.495 (145 MHz/V)
+     - 5.194 to 5.353 (147 MHz/V)
+     - 5.206 to 5.368 (150 MHz/V)
+     - 5.403 to 5.589 (141 MHz/V)
+     - 5.486 to 5.662 (163 MHz/V)
    * - 2
-     - 5.412 to 5.595 (152 MHz/V)
-     - 5.285 to 5.452 (155 MHz/V)
-     - 5.296 to 5.466 (158 MHz/V)
-     - 5.489 to 5.683 (147 MHz/V)
-     - 5.573 to 5.756 (170 MHz/V)
+     - 5.410 to 5.593 (152 MHz/V)
+     - 5.292 to 5.461 (156 MHz/V)
+     - 5.302 to 5.473 (158 MHz/V)
+     - 5.482 to 5.676 (147 MHz/V)
+     - 5.571 to 5.754 (170 MHz/V)
    * - 3
-     - 5.507 to 5.699 (160 MHz/V)
-     - 5.388 to 5.566 (164 MHz/V)
-     - 5.398 to 5.578 (167 MHz/V)
-     - 5.572 to 5.774 (153 MHz/V)
-     - 5.661 to 5.852 (177 MHz/V)
+     - 5.505 to 5.697 (160 MHz/V)
+     - 5.397 to 5.575 (165 MHz/V)
+     - 5.404 to 5.585 (167 MHz/V)
+     - 5.566 to 5.769 (154 MHz/V)
+     - 5.659 to 5.851 (178 MHz/V)
    * - 4
-     - 5.606 to 5.808 (168 MHz/V)
-     - 5.500 to 5.687 (174 MHz/V)
-     - 5.506 to 5.696 (176 MHz/V)
-     - 5.658 to 5.869 (160 MHz/V)
-     - 5.753 to 5.954 (186 MHz/V)
+     - 5.605 to 5.807 (169 MHz/V)
+     - 5.508 to 5.697 (174 MHz/V)
+     - 5.513 to 5.704 (177 MHz/V)
+     - 5.652 to 5.865 (161 MHz/V)
+     - 5.752 to 5.954 (187 MHz/V)
    * - 5
-     - 5.709 to 5.921 (177 MHz/V)
-     - 5.614 to 5.812 (184 MHz/V)
-     - 5.618 to 5.820 (187 MHz/V)
-     - 5.746 to 5.967 (167 MHz/V)
-     - 5.848 to 6.057 (194 MHz/V)
+     - 5.708 to 5.921 (178 MHz/V)
+     - 5.623 to 5.823 (185 MHz/V)
+     - 5.626 to 5.829 (188 MHz/V)
+     - 5.742 to 5.964 (168 MHz/V)
+     - 5.847 to 6.059 (196 MHz/V)
    * - 6
-     - 5.819 to 6.042 (186 MHz/V)
-     - 5.737 to 5.949 (196 MHz/V)
-     - 5.739 to 5.953 (198 MHz/V)
-     - 5.840 to 6.071 (175 MHz/V)
-     - 5.949 to 6.169 (204 MHz/V)
+     - 5.819 to 6.044 (187 MHz/V)
+     - 5.748 to 5.960 (197 MHz/V)
+     - 5.747 to 5.963 (200 MHz/V)
+     - 5.837 to 6.070 (177 MHz/V)
+     - 5.950 to 6.172 (206 MHz/V)
    * - 7
-     - 5.933 to 6.169 (196 MHz/V)
-     - 5.867 to 6.092 (208 MHz/V)
-     - 5.866 to 6.093 (210 MHz/V)
-     - 5.938 to 6.179 (183 MHz/V)
-     - 6.053 to 6.283 (213 MHz/V)
+     - 5.934 to 6.172 (198 MHz/V)
+     - 5.879 to 6.105 (210 MHz/V)
+     - 5.876 to 6.105 (212 MHz/V)
+     - 5.937 to 6.182 (185 MHz/V)
+     - 6.055 to 6.289 (216 MHz/V)
 
 Frequency against vtune at every code, at typical and slow, is drawn in
-``doc/tune.png``, from ``make tune`` on commit aa3e8e6 with the drawn blocks
+``doc/tune.png``, from ``make tune`` on commit 1047afb with the drawn blocks
 extracted (30 ns a point, vtune in 0.2 V steps). Inside 0.2 V to vdd - 0.2 V,
 the span a charge pump can reach, the fine tuning covered the amounts in the
 next table. The slope is steepest near vdd/2, where the model reads
-382 MHz/V at typical and 441 MHz/V at slow (section 5.2).
+392 MHz/V at typical and 452 MHz/V at slow (section 5.2).
 
 .. list-table::
    :header-rows: 1
@@ -871,42 +869,42 @@ next table. The slope is steepest near vdd/2, where the model reads
      - 159
      - 141
      - 166
-     - 150
+     - 151
    * - 1
      - 166
-     - 148
+     - 149
      - 174
      - 159
    * - 2
-     - 174
+     - 175
      - 156
      - 183
-     - 167
+     - 168
    * - 3
-     - 183
-     - 164
+     - 184
+     - 165
      - 192
-     - 177
+     - 178
    * - 4
-     - 192
-     - 172
+     - 193
+     - 174
      - 202
-     - 187
+     - 188
    * - 5
-     - 202
-     - 181
-     - 212
-     - 198
+     - 203
+     - 183
+     - 213
+     - 200
    * - 6
-     - 212
-     - 191
-     - 223
-     - 211
-   * - 7
-     - 223
-     - 201
-     - 236
+     - 214
+     - 193
      - 225
+     - 212
+   * - 7
+     - 226
+     - 204
+     - 238
+     - 226
 
 .. image:: tune.png
 
@@ -916,8 +914,8 @@ next table. The slope is steepest near vdd/2, where the model reads
 Start-up from the rising edge of en at band code 0 and slow, on the
 extracted blocks, is drawn in ``doc/startup_slow.png``
 (``python3 -m hoylc.plots startup``, from the startup waveform of the release
-run of commit aa3e8e6 at slow, which draws the same file as those of the CI
-runs of commits e128c76 and f45d5da). Every oscillating bench starts from the same 1 mV differential seed.
+run of commit 1047afb at slow). Every oscillating bench starts from the same
+1 mV differential seed.
 
 .. image:: startup_slow.png
 
@@ -981,7 +979,7 @@ Its figures at each corner are given in the next table (spiral model,
 The committed netlist is held to this model by the row coil_netlist. The coil
 bench runs an .ac of the netlist from 5.3 to 6.2 GHz at each corner, and the
 largest difference of its differential L and Q from the model's reads
-5.2e-5% at every corner (limit 0.5%, release run of commit aa3e8e6).
+5.2e-5% at every corner (limit 0.5%, release run of commit 1047afb).
 
 .. image:: coil_corners.png
 
@@ -1010,8 +1008,8 @@ each block's configuration in the same release run.
      - 6.17
      - 0
    * - band_bank
-     - 61.3 x 113.0
-     - Q with every unit in, at least 20: 38.6 (slow)
+     - 61.3 x 112.6
+     - Q with every unit in, at least 20: 36.6 (slow)
      - 8.61
      - 0
    * - varactor
@@ -1033,16 +1031,16 @@ The layouts are drawn below (``python3 -m hoylc.layout_plot``).
 =================================
 
 The corner crossings that the five corners leave out were run once outside
-CI with ``make crossings`` on commit 636e58d, whose circuits are those of this
+CI with ``make crossings`` on commit 1047afb, whose circuits are those of this
 release: every block bench, the coil's .ac and the whole oscillator's osc, pd,
 startup and bands, with the drawn blocks extracted and the bias and buffer on
-their schematics. Every row held at every crossing except buffer_drive (0.591
-to 0.704, section 12). The worst figures are a highest band_low of 5.409 GHz
-at slow_bcs (at most 5.5), a lowest band_high of 6.047 GHz and a least overlap
-of 73.7 MHz at fast_wcs (at least 5.9 GHz and 20 MHz), and a largest device
-stress of 1.47 V at tt_high_cold (at most 1.6 V). The main figures are given in
-the next table (drawn blocks extracted, bias and buffer on their schematics),
-and the whole record is ``doc/crossings.rst``.
+their schematics. Every row held at every crossing. The worst figures are a
+highest band_low of 5.406 GHz at slow_bcs (at most 5.5), a lowest band_high of
+6.052 GHz and a least overlap of 73.3 MHz at fast_wcs (at least 5.9 GHz and
+20 MHz), a largest device stress of 1.45 V at tt_high_cold (at most 1.6 V),
+and a least buffer_drive of 0.833 at ss_cold_typ (at least 0.8). The main
+figures are given in the next table (drawn blocks extracted, bias and buffer
+on their schematics), and the whole record is ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1056,42 +1054,42 @@ and the whole record is ``doc/crossings.rst``.
      - Largest stress, settled and through enable (V)
    * - ss_cold_typ
      - ss, 1.08 V, -20 C, typical passives
-     - 5.253, 6.181
-     - 77.2
-     - 3.61
-     - 1580, 1386
-     - 1.35, 1.33
+     - 5.254, 6.188
+     - 77.1
+     - 3.60
+     - 1537, 1348
+     - 1.37, 1.33
    * - ff_hot_low
      - ff, 1.08 V, 85 C, typical passives
-     - 5.213, 6.139
-     - 81.4
-     - 4.87
-     - 1212, 1053
-     - 1.14, 1.10
+     - 5.210, 6.140
+     - 81.1
+     - 4.97
+     - 1173, 1018
+     - 1.16, 1.10
    * - tt_high_cold
      - tt, 1.32 V, -20 C, typical passives
-     - 5.234, 6.156
-     - 83.5
+     - 5.230, 6.160
+     - 83.2
      - 3.24
-     - 1611, 1466
-     - 1.47, 1.41
+     - 1568, 1430
+     - 1.45, 1.40
    * - slow_bcs
      - ss, 1.08 V, 85 C, bcs passives
-     - 5.409, 6.283
-     - 88.6
-     - 3.95
-     - 1555, 1397
-     - 1.32, 1.30
+     - 5.406, 6.289
+     - 88.5
+     - 4.05
+     - 1482, 1330
+     - 1.33, 1.29
    * - fast_wcs
      - ff, 1.32 V, -20 C, wcs passives
-     - 5.076, 6.047
-     - 73.7
-     - 3.65
-     - 1386, 1218
-     - 1.37, 1.34
+     - 5.075, 6.052
+     - 73.3
+     - 3.74
+     - 1360, 1198
+     - 1.36, 1.34
 
 Mismatch was run once outside CI with the commands of ``make mismatch``, on
-the circuits and benches of commit 636e58d with the drawn blocks extracted:
+the circuits and benches of commit 1047afb with the drawn blocks extracted:
 start-up over 40 fixed seeds at each corner of the row startup_mismatch, and
 the bands over 10 fixed seeds at slow. CI runs the first 10 start-up seeds.
 Every seed met its row. The spread of t90 over the seeds is given in the next
@@ -1108,35 +1106,35 @@ table, in ns (extracted layout, bias and buffer on their schematics).
      - Standard deviation
    * - typical
      - 40
-     - 3.729
-     - 3.845
-     - 3.917
-     - 0.0554
+     - 3.804
+     - 3.895
+     - 4.005
+     - 0.0603
    * - slow
      - 40
-     - 6.658
-     - 7.002
-     - 7.63
-     - 0.27
+     - 6.938
+     - 7.224
+     - 7.814
+     - 0.248
    * - slow_cold
      - 40
-     - 4.01
-     - 4.245
-     - 4.698
-     - 0.174
+     - 4.098
+     - 4.273
+     - 4.678
+     - 0.16
    * - fast
      - 40
      - 2.691
-     - 2.794
+     - 2.8
      - 2.955
-     - 0.0758
+     - 0.0752
 
-At slow the least overlap of adjacent band codes over the 10 seeds was 57.6 to
-58.5 MHz, mean 58.1 MHz and standard deviation 0.25 MHz, against 58.2 MHz
+At slow the least overlap of adjacent band codes over the 10 seeds was 57.9 to
+58.5 MHz, mean 58.2 MHz and standard deviation 0.24 MHz, against 58.1 MHz
 without mismatch and the limit of at least 20 MHz. It lies between codes 0
-and 1 at every seed. The overlap that mismatch moves most is that of codes 3
-and 4, 64.9 to 68.1 MHz (standard deviation 0.95 MHz). The lowest frequency
-moved by at most 2.1 MHz and the highest by at most 4.0 MHz from the run
+and 1 at every seed. The overlap that mismatch moves most is that of codes 5
+and 6, 74.4 to 77.0 MHz (standard deviation 0.77 MHz). The lowest frequency
+moved by at most 1.6 MHz and the highest by at most 4.3 MHz from the run
 without mismatch.
 
 12. Known limits
@@ -1145,57 +1143,27 @@ without mismatch.
 The limits known at this release are listed below. Each design failure met
 on the way, with its cause and fix, is kept in the design notes.
 
-1. **Buffer output ratio.** The plan asks the buffer for an output swing of at
-   least 0.8 of the tank swing into 40 fF per side, held as the project's row
-   buffer_drive. It is not met: it reads 0.591 at slow_bcs and 0.591 to 0.705
-   over the five corners (section 4.1), and 0.591 to 0.704 at the crossings
-   (section 11). Three recorded attempts in the whole oscillator reached at
-   best 0.673 at slow: NMOS followers sized in a scratch deck (small-signal
-   gain 0.63 to 0.75), plain PMOS followers in their own n-wells (0.725
-   typical, 0.673 slow), and PMOS followers with cross-driven sources (0.758
-   typical, 0.662 slow, with a positive-feedback loop that would need its own
-   stability row). A fourth look, in a deck of the buffer alone at slow, found
-   no follower of the planned form that reaches the 0.85 that a fourth
-   attempt would need: 0.718 with the followers in an isolated p-well and
-   their gate bias at vdd. A tank swing of 1.0 to 1.8 Vpp differential on a
-   1.08 V supply leaves a follower too little headroom. A fifth look found a
-   push-pull form, whose sinks are partly driven from the opposite tank node,
-   that reaches 0.884 in the buffer alone at slow and 0.822 in the whole
-   oscillator at fast, but adds 21 to 32 fF a side to the tank and moves the
-   bands down by 2 to 3%, more than the band plan's margin at the top; it
-   needs the bank's fixed capacitance cut and the bank redrawn, and was not
-   taken in this release. The row is held out of reach of the buffer within
-   the landed band plan: it names the five records (``doc/attempts``, design
-   notes 1.11), stays printed as unmet with its best figure, and stays in
-   ``signoff/pending``. Because of it, the release run of commit aa3e8e6
-   ended SIGNOFF OPEN for the whole oscillator, which is therefore not signed
-   off; every other check passed. The planned NMOS
-   followers were kept, and the row buffer_swing holds the output to the
-   tank's own 400 mVpp floor at every corner, so a buffer that stops
-   following the tank fails CI. The buffer gives at least 668 mVpp
-   differential into 40 fF a side, at slow (section 4.1); a divider input that
-   needs more needs gain of its own.
-2. **Pushing away from slow.** The tail's low-frequency noise reaches the
+1. **Pushing away from slow.** The tail's low-frequency noise reaches the
    phase through the pushing, whose slope grows as the swing nears its
-   voltage limit. After vbp was filtered, the term reads -130.3 dBc/Hz at
-   slow but -111.6 at typical in the CI run of commit e128c76, and -109.9 at
-   slow_bcs and -103.5 at fast in model runs on commit eac086b (design notes,
-   1.35), and -107.5 at typical and band code 7 in ``make model-codes`` on
-   commit aa3e8e6 (section 5.4), from the core's own tail devices. The
-   phase-noise budget and its row are set at slow.
-3. **Model.** The model's amplitude comes from the core's describing
+   voltage limit. After vbp was filtered, the term reads -132.4 dBc/Hz at
+   slow but -112.8 at typical in the release run of commit 1047afb, -109.9
+   at slow_bcs and -103.5 at fast in model runs on commit eac086b, before the
+   buffer change (design notes, 1.35), and -109.1 at typical and band code 7
+   in ``make model-codes`` on commit 1047afb (section 5.4), from the core's
+   own tail devices. The phase-noise budget and its row are set at slow.
+2. **Model.** The model's amplitude comes from the core's describing
    function. Flicker noise reaches it only through the pushing, so the pair's
    own flicker, the varactor's AM-to-PM conversion and the Groszkowski shift
    are left out, and the pushing slope read 1.1 to 1.6 dB low against a
    transistor check at typical and fast (design notes, 1.35).
-4. **Core gain margin.** The pair's gm less gds is 1.7 times the 2.8 mS tank
+3. **Core gain margin.** The pair's gm less gds is 1.7 times the 2.8 mS tank
    loss at slow with the wcs coil, against the plan's factor of 3 (design
    notes, 1.20). The core's own row is set at 1.5.
-5. **Blocks on their netlists.** The bias block and the buffer are not drawn,
+4. **Blocks on their netlists.** The bias block and the buffer are not drawn,
    and are simulated from their netlists with estimated wire loads. The coil
    is the project's lumped model, because the kit has no inductor model and
    extraction gives no inductance.
-6. **Slow bias recovery.** vbv and vbp are filtered by 0.3 to 0.5 Mohm into
+5. **Slow bias recovery.** vbv and vbp are filtered by 0.3 to 0.5 Mohm into
    20.7 pF and 5.4 pF, so after power-up they settle with time constants of
    about 11 us and 2.6 us, and en should rise no sooner than about 60 us
    after vdd and iref are applied. The varactor gates' own leakage and the
@@ -1203,10 +1171,10 @@ on the way, with its cause and fix, is kept in the design notes.
    start, which moves the frequency by up to about 1 MHz over some 50 us
    (design notes, 1.34). The tail comes within 1% of its current 0.3 ns after
    enable, and its last 0.5 to 0.8% settles over some microseconds (design
-   notes, 1.35). The bank's off nodes and the buffer's gates keep small
-   remainders that settle over some hundreds of nanoseconds (design notes,
-   1.36). None of these is reached by the oscillating benches.
-7. **Kit models.** The kit's nMOS model carries no channel resistance for a
+   notes, 1.35). The bank's off nodes keep small remainders that settle
+   over some hundreds of nanoseconds (design notes, 1.36). None of these is
+   reached by the oscillating benches.
+6. **Kit models.** The kit's nMOS model carries no channel resistance for a
    device used as a varactor, so the varactor's simulated Q (about 170) is too
    high. The coil's substrate network keeps one value at every corner,
    because the kit gives no corner for the substrate resistivity.

@@ -162,7 +162,9 @@ um (0.1 mA), the short sink does the rest of the pulling down, and the
 follower gates now couple through 0.49 pF with 20 kohm, which returns them in
 about 10 ns, before the windows, at the cost of about 1.5% of the tank swing.
 The level-shift resistor went from 5 to 7.5 kohm. The row then read 0.865 at
-slow_bcs and 0.893 to 1.014 at the other corners (scratch copy). The buffer
+slow_bcs and 0.893 to 1.014 at the other corners (scratch copy), and 0.853 at
+slow_bcs once the short sinks' coupling was cut for the bands' settling
+(note 1.42). The buffer
 adds about 17 fF a side more than before, which moved the band code 4
 frequency down by about 97 MHz at every corner, and the bank's fixed pair was
 cut from 104 to 86 fF a side (3.74 um square, bank redrawn) to give it back.
@@ -598,6 +600,27 @@ the whole oscillator, in 1226 s: signoff lets a row held out of reach stand
 at a release only as open, so the whole oscillator is not signed off while
 buffer_drive is unmet. ``make release`` fails unless every configuration
 ends SIGNOFF PASS, and it failed there.
+
+1.42 Bands drift from the short sinks' gate bias
+------------------------------------------------
+
+The release run of commit d36eed1 stopped the bands bench at typical, slow
+and slow_cold, and the crossings of the same commit stopped it at fast_wcs
+and tt_high_cold. Points drifted by up to 1.21 MHz at typical and slow and
+1.61 MHz at slow_cold over the 10 ns between their windows, against 0.29 MHz
+before the buffer change (read from the run's waveforms). One bands point
+(code 7, vtune = vdd, 40 ns) at slow_cold on scratch copies placed the cause.
+Cutting the follower gate resistors to 10 kohm left the drift at 1.61 MHz,
+while cutting the short sinks' gate resistors to 10 kohm brought it to
+0.40 MHz. Those gates took the tank's common-mode step through 0.3 pF and
+returned through 20 kohm, a time constant of 6 ns and more at the cold wcs
+corner, and the sinks' current and the followers' operating point moved with
+them through the windows. Their coupling capacitors were cut to 0.15 pF,
+which returns them in about 3 ns, and the drift fell to 0.16 MHz. The same
+point with 0.15 pF and 10 kohm drifted the other way by 0.67 MHz, so the
+resistor was kept at 20 kohm. The smaller capacitor drives the short sink
+through a ratio of 0.83 instead of 0.9, and buffer_drive read 0.853 at
+slow_bcs instead of 0.865 (osc, scratch copy).
 
 2. Known model limits
 =====================

@@ -65,9 +65,9 @@ The findings and their coverage are listed in the next table.
      - ``make tune`` sweeps vtune in 0.2 V steps at every code. Inside
        0.2 V to vdd - 0.2 V the span was 172, 202 and 229 MHz at typical and
        152, 179 and 203 MHz at slow for codes 0, 4 and 7 on the first cut
-       (schematic), and 159 to 223 MHz at typical and 141 to 201 MHz at slow
+       (schematic), and 159 to 226 MHz at typical and 141 to 204 MHz at slow
        over codes 0 to 7 with the drawn blocks extracted (``doc/tune.png``,
-       ``make tune`` on commit aa3e8e6).
+       ``make tune`` on commit 1047afb).
    * - D4
      - The coil's own capacitance was counted twice, which moves the bands up
        by about 4%.
@@ -76,7 +76,7 @@ The findings and their coverage are listed in the next table.
        is counted once.
      - Known-answer tests of the coil netlist at 1 GHz and 5.7 GHz, and the
        row coil_netlist at every corner. The model_frequency row: 0.18% at
-       typical and 0.19% at slow (release run of commit aa3e8e6, model and
+       typical and 0.19% at slow (release run of commit 1047afb, model and
        extracted).
    * - D5
      - Off bank switch nodes biased at vdd follow the tank up to 1.65 V at
@@ -85,8 +85,8 @@ The findings and their coverage are listed in the next table.
      - Off nodes return through rppd to a mid-rail bias.
      - The project's rows device_stress (osc) and enable_stress (startup)
        hold ``stress_v`` over every MOS device to 1.6 V at every corner. The
-       crossings run of commit 636e58d (``doc/crossings.rst``) gave at most
-       1.47 V settled and 1.41 V through enable, at tt, 1.32 V and -20 C
+       crossings run of commit 1047afb (``doc/crossings.rst``) gave at most
+       1.45 V settled and 1.40 V through enable, at tt, 1.32 V and -20 C
        (drawn blocks extracted).
    * - D6
      - A ``.ic`` of 1 mV on the tank drives a DC current through the coil and
@@ -101,8 +101,8 @@ The findings and their coverage are listed in the next table.
      - medium
      - Every start-up measure reads node voltages of the top level.
      - The rows startup and startup_mismatch on the extracted core at every
-       corner of their rows: t90 of at most 6.95 ns, and 7.63 ns over 10
-       seeds (release run of commit aa3e8e6, extracted).
+       corner of their rows: t90 of at most 7.13 ns, and 7.81 ns over 10
+       seeds (release run of commit 1047afb, extracted).
    * - D8
      - The 1% model budget left out the reference transient's own integration
        error and the large-signal capacitance of the core and varactor.
@@ -111,8 +111,8 @@ The findings and their coverage are listed in the next table.
        and a trapezoidal reference with steps of 1 ps or less.
      - model_frequency row at typical and slow, 0.18% and 0.19%. The project
        row reference_step reruns the reference with its window step halved:
-       0.0008% at typical and 0.0015% at slow (release run of commit
-       aa3e8e6).
+       0.0007% at typical and 0.0016% at slow (release run of commit
+       1047afb).
    * - D9
      - The CI budget summed to 84 to 95 CPU-minutes.
      - medium
@@ -128,9 +128,9 @@ The findings and their coverage are listed in the next table.
      - Fixed capacitance re-estimated at 0.35 pF per side, varactor change of
        at least 33 fF per side.
      - bands prints each adjacent overlap under its own name. The least lies
-       between codes 0 and 1 at slow: 58.2 MHz in the release run of commit
-       aa3e8e6, and 57.6 to 58.5 MHz over 10 mismatch seeds in ``make
-       mismatch`` (extracted).
+       between codes 0 and 1 at slow: 58.1 MHz in the release run of commit
+       1047afb, and 57.9 to 58.5 MHz over 10 mismatch seeds in ``make
+       mismatch`` on the same commit (extracted).
    * - R1
      - With the buffer sinks dead, the followers stop following and the
        divider sees no swing, yet every row reads only the tank and passes.
@@ -138,10 +138,11 @@ The findings and their coverage are listed in the next table.
      - The planned 0.8 ratio is the project's row buffer_drive, and the
        row buffer_swing holds the output to the tank's own 400 mVpp floor, so
        a buffer that stops following fails it.
-     - buffer_swing and buffer_drive (osc) at every corner. buffer_drive is
-       unmet, held out of reach by three recorded attempts and a scratch deck
-       of the buffer alone (design notes, 1.11), and listed in
-       ``signoff/pending`` with its best figure.
+     - buffer_swing and buffer_drive (osc) at every corner. buffer_drive
+       reads at least 0.853 (slow_bcs) with push-pull sinks, after three
+       missed attempts and two looks (design notes, 1.11), and buffer_swing
+       at least 1004 mVpp (slow), release run of commit 1047afb. The planted
+       fault vbn_pulldown_inverted fails buffer_swing.
    * - R2
      - Buffer and varactor gates can pass 1.6 V to the grounded bulk at fast,
        and the stress figure covered only the core and the bank switches.
@@ -190,8 +191,10 @@ with capacitance only, and the rest of the oscillator on its schematic.
        side, the last step after extraction (design notes, 1.15).
      - band_low and band_high at slow_bcs in CI, and the fast_wcs crossing in
        ``make crossings`` (doc/crossings.rst), both on the extracted blocks.
-       The crossings run of commit 636e58d gave 5.409 GHz at the bottom at
-       slow_bcs and 6.047 GHz at the top at fast_wcs.
+       The crossings run of commit 1047afb gave 5.406 GHz at the bottom at
+       slow_bcs and 6.052 GHz at the top at fast_wcs, after the fixed pair
+       was cut to 86 fF per side to give back the push-pull buffer's load
+       (design notes, 1.11).
    * - F2
      - The coil kept the typical TopMetal2 sheet resistance at every corner,
        so its Q at wcs and 85 C read 8.3 instead of about 7.
@@ -213,10 +216,10 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - The model adds the varactor gate resistors and vbv times the tuning
        slope.
      - A known-answer test of the frequency-noise term. At slow the gate
-       resistors give -112.3 dBc/Hz and vbv -128.9 dBc/Hz on their own, held
-       by the rows gate_noise and vbv_noise, and the total is -104.5 dBc/Hz,
+       resistors give -112.1 dBc/Hz and vbv -128.7 dBc/Hz on their own, held
+       by the rows gate_noise and vbv_noise, and the total is -104.2 dBc/Hz,
        which meets phase_noise and the stretch row (release run of commit
-       aa3e8e6, model estimate from .noise).
+       1047afb, model estimate from .noise).
    * - F5
      - The core bench read gm and vdss from device probes, which an extracted
        netlist renumbers.
@@ -232,11 +235,11 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - medium
      - A 1 kohm rppd and a 1 pF cap_cmim at the varactor hold the varactors'
        tuning node. The resistor is common to both sides, and its noise is counted
-       in the model's tuning-filter term, -116.9 dBc/Hz at slow (release run of
-       commit aa3e8e6, model estimate from .noise).
+       in the model's tuning-filter term, -116.7 dBc/Hz at slow (release run of
+       commit 1047afb, model estimate from .noise).
      - osc prints ``vtune_ripple_mvpp``, held to 10 mVpp by the project's row
-       vtune_ripple at every corner: at most 7.1 mVpp, at fast (release run
-       of commit aa3e8e6, extracted).
+       vtune_ripple at every corner: at most 6.3 mVpp, at fast (release run
+       of commit 1047afb, extracted).
    * - F7
      - The vtune-end stress runs lasted 12 ns, while the varactor and buffer
        gates settle with a time constant near 16 ns.
@@ -246,7 +249,7 @@ with capacitance only, and the rest of the oscillator on its schematic.
        90 ns until the varactor gate bias was cut to a time constant of 3.1
        to 4.5 ns (H1), and now last 40 ns.
      - device_stress at every corner, and osc at typical transistors, 1.32 V
-       and -20 C in ``make crossings`` (1.47 V on commit 636e58d, drawn blocks
+       and -20 C in ``make crossings`` (1.45 V on commit 1047afb, drawn blocks
        extracted).
    * - F8
      - With en held low nothing showed that the tank stays quiet. The README
@@ -263,8 +266,8 @@ with capacitance only, and the rest of the oscillator on its schematic.
      - The decks save node voltages and source currents only, and the
        oscillating decks keep only the window that their measures read (H5).
        bank.sp and buffer.sp lost their own stress code.
-     - At slow the startup run's folder holds 41 MB and the osc run's 46 MB
-       (release run of commit aa3e8e6). The CI run's wall time is in the
+     - At slow the startup run's folder holds 41 MB and the osc run's 47 MB
+       (release run of commit 1047afb). The CI run's wall time is in the
        README.
 
 
@@ -323,26 +326,26 @@ others name their run.
      - The crossings record and the 40-seed mismatch run predate the coil's
        temperature coefficient and the new varactor and bias.
      - medium
-     - Both were rerun on the circuits of commit 636e58d, and the crossings
-       record names its commit.
+     - Both were rerun on the circuits of commit 1047afb, the release's, and
+       the crossings record names its commit.
      - ``make crossings`` (``doc/crossings.rst``): every row held at every
-       crossing but buffer_drive. ``make mismatch``: t90 of at most 7.63 ns
-       over 40 seeds at four corners, and a least overlap of at least
-       57.6 MHz over 10 seeds at slow (datasheet, section 11).
+       crossing, buffer_drive at least 0.833 (ss_cold_typ). ``make
+       mismatch``: t90 of at most 7.81 ns over 40 seeds at four corners, and
+       a least overlap of at least 57.9 MHz over 10 seeds at slow (datasheet,
+       section 11).
    * - H4
      - The release run ends SIGNOFF FAIL on buffer_drive.
      - medium
-     - buffer_drive stays unmet and in ``signoff/pending``, and names as
-       out_of_reach the records of three attempts and two further looks
-       (design notes, 1.11). The fifth look found a push-pull buffer that
-       reaches the row only by adding 21 to 32 fF a side to the tank, which
-       needs the band plan changed and the bank redrawn, so the finding
-       stays open.
-     - ``make release`` on a clean clone of commit aa3e8e6: SIGNOFF PASS for
-       each drawn block, and SIGNOFF OPEN (exit 0) for the whole oscillator,
-       whose only open item is buffer_drive, printed as unmet and standing as
-       out of reach. Only SIGNOFF PASS is signed off, so the finding stays
-       open for the whole oscillator.
+     - The followers' sinks are mostly short-channel devices driven from the
+       opposite tank node (push-pull) over a 0.1 mA mirrored floor, and the
+       follower gates return from the swing's start in about 10 ns. The
+       bank's fixed pair was cut from 104 to 86 fF per side and the bank
+       redrawn, to give back the 17 fF per side that the buffer adds (design
+       notes, 1.11 and 1.42, record ``doc/attempts/buffer_drive_6.rst``).
+     - ``make release`` on a clean clone of commit 1047afb: SIGNOFF PASS for
+       each drawn block and for the whole oscillator, buffer_drive at least
+       0.853 (slow_bcs). The release run of commit d36eed1 had failed the
+       bands at three corners on frequency drift (design notes, 1.42).
    * - H5
      - One osc run saved 86 MB.
      - low

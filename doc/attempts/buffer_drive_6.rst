@@ -123,8 +123,15 @@ capacitor and resistor of the follower gates.
      - 0.865
      - 5.763
      - 1452
+   * - 6o
+     - 4, 16, 24
+     - 7.5 kohm, 0.49 pF and 20 kohm, short-sink gates 0.15 pF
+     - 0.853
+     - 5.861
+     - 1483
 
-Case 6n at the other corners, same bench and copy: 0.936 at typical, 1.014
+Case 6o was run with the bank's fixed pair already cut (below), so its
+frequency is not comparable with the others. Case 6n at the other corners, same bench and copy: 0.936 at typical, 1.014
 at slow, 0.893 at slow_cold and 0.925 at fast. At fast, 6a read 0.824, 6b
 0.833, 6e 0.924 and 6m 0.927, and 6e read 0.990 at slow.
 
@@ -148,14 +155,19 @@ it nears vdd there.
 Outcome
 =======
 
-Case 6n is taken: mirror floor 4 um (0.1 mA), short sink 16 um, follower
-24 um, level shift 7.5 kohm, follower gates 0.49 pF and 20 kohm. It adds
-about 17 fF a side to the tank (about 97 MHz at every corner), and the bank's
-fixed pair was cut from 4.1 um to 3.74 um square (104 to 86 fF a side) to
-give that back. The frequency at band code 4 then read 5.705 GHz at typical,
-against 5.712 GHz before the change, and the bands bench read 5.320 to
-6.173 GHz with 102 MHz of least overlap at fast and 5.399 to 6.280 GHz with
-88 MHz at slow_bcs, against 5.335 to 6.179 GHz and 5.409 to 6.283 GHz before
-(``signoff sim``, drawn blocks extracted, on the tree committed as d36eed1).
-The row's figures at every corner come from the release run, given in the
-datasheet.
+Case 6n was taken first: mirror floor 4 um (0.1 mA), short sink 16 um,
+follower 24 um, level shift 7.5 kohm, follower gates 0.49 pF and 20 kohm. It
+adds about 17 fF a side to the tank (about 97 MHz at every corner), and the
+bank's fixed pair was cut from 4.1 um to 3.74 um square (104 to 86 fF a side)
+to give that back. The frequency at band code 4 then read 5.705 GHz at
+typical, against 5.712 GHz before the change, and the bands bench read 5.320
+to 6.173 GHz with 102 MHz of least overlap at fast and 5.399 to 6.280 GHz
+with 88 MHz at slow_bcs, against 5.335 to 6.179 GHz and 5.409 to 6.283 GHz
+before (``signoff sim``, drawn blocks extracted, on the tree committed as
+d36eed1). Its release run then stopped the bands at typical, slow and
+slow_cold, whose points drifted by up to 1.61 MHz over 10 ns, because the
+short sinks' gates were still returning from the tank's common-mode step
+(design notes, 1.42). Case 6o, with the short sinks' coupling capacitors cut
+from 0.3 to 0.15 pF so that their gates return in about 3 ns, is the one
+that landed. The row's figures at every corner come from the release run,
+given in the datasheet.
