@@ -42,7 +42,8 @@ and gives the lowest band. The core, the band bank and the varactor are drawn
 in Magic and simulated from their layouts, extracted with capacitance only.
 The bias block and the buffer are simulated from their netlists, and the coil
 from its lumped model (``python3 -m hoylc.spiral``), which stays outside the
-drawn blocks. hoylc has no logic.
+drawn blocks. The controller of the amplitude-control mode, which is being
+built, is synthesisable SystemVerilog (section 12).
 
 2. Pins
 =======
@@ -676,7 +677,7 @@ gate resistors, at -112.1 dBc/Hz, are held to -110 dBc/Hz by the row
 gate_noise, vbv to -118 dBc/Hz by vbv_noise and the pushing to -112 dBc/Hz by
 pushing_noise, each at slow. vbv's term is the summed share of the bias
 block's devices in one .noise run of the tuning path. At typical the pushing
-(-112.8 dBc/Hz) is the second term after the pair (section 12). Phase noise
+(-112.8 dBc/Hz) is the second term after the pair (section 13). Phase noise
 against offset, with each contribution, is drawn in ``doc/phase_noise.png``
 (``python3 -m hoylc.plots noise``, from the model's ``model.json`` of the
 release run of commit 1047afb at slow).
@@ -693,7 +694,7 @@ extracted (model, and the reference transient on the extracted blocks). The
 model held within 0.25% of the transistors' frequency and 1.0% of their swing
 at both ends of the band plan. The pushing term reads -109.1 dBc/Hz at
 typical and code 7, where the swing is largest and nearest its voltage limit.
-The row pushing_noise holds it at slow and code 4 only (section 12).
+The row pushing_noise holds it at slow and code 4 only (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -1137,7 +1138,159 @@ and 6, 74.4 to 77.0 MHz (standard deviation 0.77 MHz). The lowest frequency
 moved by at most 1.6 MHz and the highest by at most 4.3 MHz from the run
 without mismatch.
 
-12. Known limits
+12. Amplitude-control blocks
+============================
+
+The amplitude-control mode gives the slow corners more tail current. A tail
+DAC adds up to 15 tail units beside the core's 16, a peak detector and a
+clocked comparator tell whether the tank swing has reached its threshold,
+and a controller counts the code up from 0, one step a clock period, until
+it has, then raises done and keeps the code through later power-downs. With
+aac low the code stays 0, which is the fixed mode of this release, and no
+clock is needed. The four blocks are built as first cuts. They are not yet
+in the top level, which has no clk, aac or done pin yet, so nothing of the
+mode reaches the rows of sections 4 to 11.
+
+12.1 Controller
+---------------
+
+``rtl/aac_ctrl.sv`` has the ports given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 40 MHz reference clock, used only with aac high
+   * - en
+     - input
+     - low forces every code line high at once, with no clock
+   * - aac
+     - input
+     - low clears the code to 0 and done at once, with no clock
+   * - cmp
+     - input
+     - comparator decision, sampled on the rising clock edge
+   * - code_n[3:0]
+     - output
+     - tail DAC code lines, low turns a segment on
+   * - done
+     - output
+     - high while a found code is held
+
+aac and en pass through two-flop synchronizers, so a search starts two
+clock periods after en rises. On each rising edge of the search a low cmp
+steps the code up by one, and a high cmp or code 15 ends it and raises done.
+The comparator decides on the falling edge, half a period after each code
+step, so the decision sampled on a rising edge is the one made on the code
+already applied, and the search keeps the smallest code that reaches the
+threshold. A found code is held through en low, and comes back at the next
+enable with no clock. A search cut short by en low returns to code 0 and
+starts again at the next enable. A clock that stops during a search holds
+the code reached so far with done low. A rising aac asks for a new search.
+Yosys maps the RTL to 31 of the kit's standard cells (9 flip-flops), in
+``rtl/aac_ctrl_gates.v`` (``make gates``).
+
+The self-checking bench ``benches/aac_ctrl_tb.sv`` runs the controller
+around a model tank whose swing rises by one unit a code. It checks the
+found code and done within 18 clock periods for a threshold at each code
+from 0 to 15 and for one never reached, the reset with no clock, the found
+code through a power-down, a new search after aac toggles, en falling during
+a search and the clock stopping during one. The reset bench
+``benches/aac_ctrl_reset_tb.sv`` counts unknown output bits with aac low and
+no clock. Both run in Icarus on the RTL and on the gate-level netlist with the
+kit's cell models (``python3 -m hoylc.logic``), as the rows logic_failures,
+logic_reset_unknowns, gates_failures and gates_reset_unknowns, and every one
+reads 0 (CI run named in the README). The planted fault aac_cmp_polarity, the
+counter stepping on a high cmp, fails 27 of the checks.
+
+12.2 Analog blocks
+------------------
+
+The tail DAC has four segments of 1, 2, 4 and 8 tail units, each behind its
+own PMOS supply switch at the core switch's current density, whose gate is
+its code line. Each segment returns the charge that its switch couples into
+vbp through a cap_cmim of 2 fF a unit from its code line. The peak detector
+follows the larger tank peak on a 0.1 pF hold node through two 1 um NMOS,
+against a replica whose gate sits 0.29 V above the filtered centre tap. The
+comparator is a StrongARM latch with a PMOS input pair, because the
+detector's outputs sit as low as 0.2 V, followed by a NAND SR latch. The
+blocks' own benches gave the figures in the next table (``signoff sim`` of
+each bench at each corner on the netlists committed with this section,
+schematic, printed only and outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Tail DAC, added current at code 15 (uA)
+     - 823.8
+     - 782.0
+     - 869.5
+   * - Tail DAC, one unit (uA)
+     - 54.92
+     - 52.14
+     - 57.97
+   * - Tail DAC, largest error from the unit sum (%)
+     - 0.0017
+     - 0.0036
+     - 0.0014
+   * - Tail DAC, largest vbp kick at a code step (mV)
+     - 1.81
+     - 1.50
+     - 2.15
+   * - Detector, swing at the zero of vpk - vthr (Vpp)
+     - 1.450
+     - 1.384
+     - 1.513
+   * - Detector, time to follow a step from 1.3 to 1.5 Vpp (ns)
+     - 4.33
+     - 5.38
+     - 3.54
+   * - Detector, load on each tank node (fF, uS)
+     - 1.76, 0.20
+     - 1.79, 0.20
+     - 1.74, 0.21
+   * - Detector, supply current (uA)
+     - 12.3
+     - 10.3
+     - 14.5
+   * - Comparator, offset from a slow ramp (mV)
+     - 0.125
+     - 0.125
+     - 0.125
+   * - Comparator, decision time for 10 mV (ns)
+     - 3.23
+     - 4.91
+     - 2.32
+   * - Comparator, supply current at 40 MHz (uA)
+     - 15.3
+     - 12.2
+     - 19.2
+   * - Comparator, largest kickback on a 300 fF input behind 5 kohm (mV)
+     - 31.7
+     - 22.0
+     - 39.5
+
+The tail DAC's steps are within 0.004% of the unit sum at every code, but
+vbp moves by up to 2.15 mV at the carry from 7 to 8, against the 1 mV that
+the mode's later row allows (design notes, 1.44). The detector's threshold
+reads 1.450 Vpp at typical, but falls to 1.384 Vpp at slow, where the mode
+needs it highest (design notes, 1.45). The comparator's offset is
+read from a ramp of 0.25 mV a clock period, so 0.125 mV means that it lies
+within one step of zero without mismatch, at common modes of 0.25, 0.35 and
+0.5 V alike. Its kickback settles within about 3 ns behind the bench's
+5 kohm, but a hold node driven only by the detector's 2.5 uA sink would take
+far longer, so the comparator's load on the detector must be looked at when
+the two are joined. These are left for the mode's corner stage.
+
+13. Known limits
 ================
 
 The limits known at this release are listed below. Each design failure met

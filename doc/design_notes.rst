@@ -622,6 +622,66 @@ resistor was kept at 20 kohm. The smaller capacitor drives the short sink
 through a ratio of 0.83 instead of 0.9, and buffer_drive read 0.853 at
 slow_bcs instead of 0.865 (osc, scratch copy).
 
+1.43 Controller outputs unknown at time zero
+--------------------------------------------
+
+The first run of the controller's self-checking bench in Icarus failed two
+of its checks: with aac and en declared low from the start, done and the
+code lines read unknown until the first clock. The synchronizers and the
+search register are cleared by the falling edge of aac or en, and a pin that
+is low from the start gives no edge. The pins are now left unknown at time
+zero and then driven low, as they are at power-up, and the reset bench
+counts every unknown output bit with aac low and the clock stopped (RTL and
+gate-level netlist, none).
+
+1.44 vbp kick at a carry of the tail DAC
+----------------------------------------
+
+The tail DAC's own bench moves vbp by at most 0.3 mV at a one-unit step
+(0 to 1 and 14 to 15) but by 1.81 mV at the carry from 7 to 8 at typical,
+1.50 mV at slow and 2.15 mV at fast, against the 1 mV of the plan. A segment
+that turns on couples its switch's edge into vbp through the tail units'
+gates, which its code-line capacitor (2 fF a unit) returns, while a segment
+that turns off lets its tail source fall in weak inversion over tens of
+nanoseconds, so its charge comes back late. At a carry the two do not
+cancel during the edges, and vbp is still 0.47 mV off 1 ns later. An NMOS
+from each segment's source to ct, gated by its code line, cut every step
+under 0.6 mV in scratch decks, but it needs vss at the block and was not
+taken into this first cut. The figure is printed only, and its row comes
+with the mode's corners.
+
+1.45 Detector threshold set on an ideal vbn
+-------------------------------------------
+
+The detector's first threshold crossed at 1.558 Vpp instead of 1.45 Vpp at
+typical, because its offset had been sized on an ideal vbn of 0.564 V, while
+the bias block gives 0.575 V, which raises the offset current. The
+filter resistor that carries the offset was shortened from 107 um to
+98.6 um, about 2.4 mV of threshold per um, and the crossing then read
+1.450 Vpp. Over the corners it reads 1.384 Vpp at slow and 1.513 Vpp at
+fast, so the threshold falls where the plan wants it to rise (at least
+1.5 Vpp of settled swing at slow), because the offset current comes from a
+long-channel copy of vbn whose ratio follows the threshold voltage. This is
+left for the corner stage of the mode.
+
+1.46 Comparator offset set by its latch
+---------------------------------------
+
+The comparator's first sizes gave an offset sigma of about 6.4 mV over 16
+mismatch seeds at typical (scratch copy of its bench, outside CI), against
+the 5 mV of the plan, and a larger input pair did not help. With three
+devices stacked, the input pair reached triode before the NMOS latch turned
+on, so the latch devices set the offset (about 5.7 mV from the NMOS latch
+alone). The NMOS latch was made four times and the PMOS latch twice as large
+in area, and the tail switch weak, so that the pair stays in saturation
+longer. Sigma fell to about 1.7 mV at a common mode of 0.35 V over 12 seeds,
+and the decision time rose from 0.9 to about 3.2 ns at typical. The same
+first sizes kicked 67 mV onto a 300 fF input, because the pair's channel
+charge forms as it enters triode at the end of each decision and leaves at
+reset. Smaller devices and a PMOS dummy of the pair's size on each input,
+driven in antiphase from a slowed inverter, cut it to about 32 mV at
+typical.
+
 2. Known model limits
 =====================
 

@@ -290,6 +290,48 @@ others name their run.
      - Severity
      - Fix
      - Test or run
+   * - G1
+     - The detector's threshold moves with rppd over the corners, and a
+       window of 1.35 to 1.85 Vpp cannot hold the spread of the search.
+     - medium
+     - The DAC adds up to 15 units to the core's 16 and the search counts up
+       from code 0, so the swing ends at most one step over the threshold.
+       The threshold's zero is 1.45 Vpp at typical.
+     - Open. The detector bench reads its zero at 1.450 Vpp at typical, but
+       1.384 Vpp at slow and 1.513 Vpp at fast, where the plan wants it
+       highest at slow (design notes, 1.45, and ``signoff/pending``). The
+       rows aac_swing and the comparator's mismatch run are not built.
+   * - G2
+     - With 10 units left in vco_core, core_gm falls to 1.2 to 1.35.
+     - high
+     - vco_core keeps its 16 units and is not redrawn, and tail_dac adds to
+       them.
+     - vco_core is unchanged, and its row core_gm reads 1.70 at slow in the
+       CI run. The code that the search finds at each corner needs the
+       amplitude-control bench, which is not built.
+   * - G3
+     - With the controller reset by en, every enable restarts the search, so
+       start-up fails in the mode at typical, slow and slow_cold.
+     - medium
+     - The found code is held through power-down, aac low resets the
+       controller, and a rising aac asks for a new search.
+     - The controller's self-checking bench checks the found code through a
+       power-down, its return with no clock at the next enable and a new
+       search after aac toggles, on the RTL and on the gate-level netlist
+       (rows logic_failures and gates_failures, CI). The row aac_startup
+       needs the amplitude-control bench, which is not built.
+   * - G5
+     - One 450 ns run of the whole oscillator takes about 7 minutes on one
+       core at fast, and a controller of 500 to 700 transistors would
+       multiply it.
+     - high
+     - The controller runs in Icarus through d_cosim, with only the cells
+       that drive code_n and done and the flop that samples cmp at
+       transistor level, and the logic's planted fault is aimed at the
+       Icarus bench.
+     - The planted fault aac_cmp_polarity fails logic_failures in the
+       Icarus bench, which takes about a second (CI). The amplitude-control
+       bench with d_cosim is not built, so its time is not known yet.
    * - G4
      - vbv filtered by an RC with a 200 kHz corner gains nothing at 1 MHz,
        because above the corner the filter resistor's own noise stays. The

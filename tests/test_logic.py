@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# test_logic.py  Icarus benches and generated netlist of the controller
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hoylc import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "logic"
+
+
+def test_figure_reads_one_value():
+    assert logic.figure(["failure at 5 ns: x", "failures = 3", "bench complete"], "failures") == 3
+
+
+@pytest.mark.parametrize("lines", [[], ["failures = 1", "failures = 2"], ["failures = x"]])
+def test_figure_refuses_none_two_or_garbled(lines):
+    with pytest.raises(logic.LogicError):
+        logic.figure(lines, "failures")
+
+
+def test_bench_that_stops_early_is_an_error(tmp_path):
+    with pytest.raises(logic.LogicError, match="stopped before its end"):
+        logic.run_bench(CASES / "stops_early_tb.sv", "rtl", tmp_path)
+
+
+def test_missing_bench_is_an_error(tmp_path):
+    with pytest.raises(logic.LogicError, match="no such file"):
+        logic.run_bench(CASES / "no_such_tb.sv", "rtl", tmp_path)
+
+
+def test_unknown_view_is_an_error():
+    with pytest.raises(logic.LogicError):
+        logic.sources("netlist")
+
+
+@pytest.mark.parametrize("view", ["rtl", "gates"])
+def test_self_checking_bench_passes(view, tmp_path):
+    lines = logic.run_bench(logic.BENCHES["failures"], view, tmp_path)
+    assert logic.figure(lines, "failures") == 0
+
+
+def test_planted_polarity_slip_is_caught(tmp_path):
+    patched = tmp_path / "aac_ctrl.sv"
+    patched.write_text(logic.RTL.read_text())
+    subprocess.run(["patch", "-s", str(patched), str(ROOT / "tests" / "faults" / "aac_cmp_polarity.patch")], check=True)
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(logic.BENCHES["failures"]), str(patched)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout.splitlines()
+    assert logic.figure(lines, "failures") > 0
+
+
+def test_committed_gates_match_their_generator(tmp_path):
+    library = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+               / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    fresh = tmp_path / "gates.v"
+    script = (f"read_slang {logic.RTL}; synth -top aac_ctrl; dfflibmap -liberty {library}; abc -liberty {library}; "
+              f"opt_clean; write_verilog -noattr {fresh}")
+    subprocess.run(["yosys", "-q", "-p", script], check=True)
+    committed = logic.GATES.read_text().split("\n", 1)[1]
+    assert committed == fresh.read_text()
