@@ -153,7 +153,10 @@ Every row of the specification and of the project is given in the next table
 with its limit and its figure at each corner, from the release run of commit
 1047afb (``make release``, ``signoff run signoff/hoylc.toml --release`` on a
 clean clone), which ended SIGNOFF PASS. Every table of sections 4 to 7 was
-printed from that run. A row held at fewer corners reads "not run" at
+printed from that run. The four logic rows of the controller (section 12)
+were added after the release and come from the clean-clone CI run of commit
+4465cb4, which printed every other table of sections 4 to 7 the same as the
+release run. A row held at fewer corners reads "not run" at
 the others, and a mismatch row gives its worst seed. The model rows come from
 the Python model (section 5), whose block simulations and reference transient
 use the same netlists as the other rows. signoff labels a figure "schematic"
@@ -373,9 +376,43 @@ block, the buffer and the coil are netlists. The table is printed by
      - 1.395
      - 1.291
      - schematic
+   * - logic_failures
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - logic_reset_unknowns
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - gates_failures
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - gates_reset_unknowns
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
 
 Every row is met at every corner that it names, and so is the stretch goal
-phase_noise_stretch, which is printed only (section 5.3).
+phase_noise_stretch, which is printed only (section 5.3). The logic rows run
+once, in Icarus, so their figure stands in the typical column, and their
+netlist column reads "configured", because they simulate no analog netlist.
 
 4.2 Running figures at each corner
 ----------------------------------
