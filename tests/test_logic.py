@@ -2,7 +2,6 @@
 # test_logic.py  Icarus benches and generated netlist of the controller
 # ---------------------------------------------------------------------------
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -49,18 +48,11 @@ def test_planted_polarity_slip_is_caught(tmp_path):
     patched = tmp_path / "aac_ctrl.sv"
     patched.write_text(logic.RTL.read_text())
     subprocess.run(["patch", "-s", str(patched), str(ROOT / "tests" / "faults" / "aac_cmp_polarity.patch")], check=True)
-    image = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(logic.BENCHES["failures"]), str(patched)], check=True)
-    lines = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout.splitlines()
+    lines = logic.run_bench(logic.BENCHES["failures"], "rtl", tmp_path, rtl=patched)
     assert logic.figure(lines, "failures") > 0
 
 
 def test_committed_gates_match_their_generator(tmp_path):
-    library = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-               / "sg13g2_stdcell_typ_1p20V_25C.lib")
     fresh = tmp_path / "gates.v"
-    script = (f"read_slang {logic.RTL}; synth -top aac_ctrl; dfflibmap -liberty {library}; abc -liberty {library}; "
-              f"opt_clean; write_verilog -noattr {fresh}")
-    subprocess.run(["yosys", "-q", "-p", script], check=True)
-    committed = logic.GATES.read_text().split("\n", 1)[1]
-    assert committed == fresh.read_text()
+    logic.synthesize(fresh)
+    assert logic.GATES.read_text() == fresh.read_text()
