@@ -119,8 +119,8 @@ The findings and their coverage are listed in the next table.
      - Seeded, shorter windows, faults only on short rows.
      - CI wall and CPU time are printed by ``.ci/run`` and kept in the
        README (350 s on 8 cores for the first cut, 2359 s with the drawn
-       blocks extracted, and 1463 s of wall time and 8057 s of CPU
-       time on commit 4465cb4, each on a clean clone).
+       blocks extracted, and 1467 s of wall time and 7982 s of CPU
+       time on commit a70bb2b, each on a clean clone).
    * - D10
      - The core needs about 0.15 pF per side, and the least overlap lies
        between codes 0, 1 and 2 at wcs.

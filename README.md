@@ -57,7 +57,7 @@ At slow the phase-noise terms are, in dBc/Hz at 1 MHz: pair -108.1, tank -110.3,
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner, the model and its phase-noise contributions, power-down current, tuning range and slope at each code, output swing, the coil at each corner, the curves, the layouts, the corner crossings and mismatch, and the known limits. The design notes (`doc/design_notes.rst`) keep each failure met with its cause and fix, and the design review (`doc/design_review.rst`) each finding with the run that covers it.
 
-The release run took 1535 s of wall time and 7240 s of CPU time on 8 cores for the four configurations side by side, of which the whole oscillator's rows took 1336 s and its two planted faults 195 s. `make crossings` ran beside it on five more processes for the whole of that time, so it took longer than it would alone. The whole of `.ci/run` on the clean clone of commit 4465cb4, with nothing else running beside it, took 1463 s of wall time and 8057 s of CPU time (user and system, children included) on 8 cores: the README's run command, pytest (270 passed), and the sign-off of every configuration, the four side by side, each ending SIGNOFF PASS, of which the whole oscillator's rows took 1078 s and its three planted faults 257 s. Every datasheet table of sections 4 to 7 printed from the CI run of commit ba47d38, whose circuits are the release's, equals the release run's, and the new blocks and the controller leave those circuits as they are. Both runs are within the aims of 25 minutes and 3 CPU-hours. `.ci/run` prints its wall and CPU time at its end. Nothing is open: `signoff/pending` is empty, and CI prints it. The corner crossings (`make crossings`, `doc/crossings.rst`) and the mismatch runs (`make mismatch`, 40 start-up seeds at four corners and 10 band seeds at slow) were run on commit 1047afb, the release's: every row held at every crossing, and every seed met its rows (datasheet, section 11).
+The release run took 1535 s of wall time and 7240 s of CPU time on 8 cores for the four configurations side by side, of which the whole oscillator's rows took 1336 s and its two planted faults 195 s. `make crossings` ran beside it on five more processes for the whole of that time, so it took longer than it would alone. The whole of `.ci/run` on the clean clone of commit a70bb2b, with nothing else running beside it, took 1467 s of wall time and 7982 s of CPU time (user and system, children included) on 8 cores: the README's run command, pytest (270 passed), and the sign-off of every configuration, the four side by side, each ending SIGNOFF PASS, of which the whole oscillator's rows took 1071 s and its three planted faults 270 s. Every datasheet table of sections 4 to 7 printed from the CI run of commit ba47d38, whose circuits are the release's, equals the release run's, and the new blocks and the controller leave those circuits as they are. Both runs are within the aims of 25 minutes and 3 CPU-hours. `.ci/run` prints its wall and CPU time at its end. Nothing is open: `signoff/pending` is empty, and CI prints it. The corner crossings (`make crossings`, `doc/crossings.rst`) and the mismatch runs (`make mismatch`, 40 start-up seeds at four corners and 10 band seeds at slow) were run on commit 1047afb, the release's: every row held at every crossing, and every seed met its rows (datasheet, section 11).
 
 The amplitude-control mode is being built (datasheet, section 12). Its controller, `rtl/aac_ctrl.sv`, is synthesisable SystemVerilog, mapped by Yosys to 31 of the kit's standard cells (`make gates` writes `rtl/aac_ctrl_gates.v`). Its self-checking Icarus bench and its reset bench with no clock run on the RTL and on the gate-level netlist as the rows logic_failures, logic_reset_unknowns, gates_failures and gates_reset_unknowns, all met with no failed check and no unknown output in the CI run. The tail DAC, the peak detector and the comparator are first cuts with printed benches, not yet in the top level. The planted faults are `vbn_pulldown_inverted` (a polarity slip in the bias block, caught by buffer_swing), `coil_shunt_miswired` (a node slip in the coil netlist, caught by coil_netlist at 7.1 to 7.2%, because it parts the netlist from the spiral equations that the model uses), `aac_cmp_polarity` (the controller stepping on the wrong polarity of cmp, caught by logic_failures with 27 failed checks), and in the core's own configuration `core_pair_miswired` (LVS) and the layout slip `core_drain_strap_swapped` (LVS).
 
