@@ -1,16 +1,18 @@
 // ---------------------------------------------------------------------------
 // aac_ctrl_tb.sv  self-checking bench of the search around a model tank
 // ---------------------------------------------------------------------------
-// The tank model gives a swing that rises with the applied code, and the
+// The tank model gives a swing that rises with the applied code. The
 // comparator model decides on each falling clock edge, as the comparator
-// block does. Each failed check prints one line, and the bench ends with the
-// count as the figure failures.
+// netlist does, since it resets while clk is high and decides while clk is
+// low. Each failed check prints one line, and the bench ends with the count
+// as the figure failures.
 
 `timescale 1ns / 1ps
 
 module aac_ctrl_tb;
 
     localparam real PERIOD = 25.0;     // 40 MHz
+    localparam real LONGEST = 16 * PERIOD;
 
     logic       clk = 1'b0;
     logic       clock_on = 1'b0;
@@ -41,7 +43,7 @@ module aac_ctrl_tb;
     task automatic check(input logic condition, input string what);
         if (!condition) begin
             failures = failures + 1;
-            $display("failure at %0t ns: %s (code_n %b, done %b)", $time, what, code_n, done);
+            $display("failure at %0.3f ns: %s (code_n %b, done %b)", $realtime, what, code_n, done);
         end
     endtask
 
@@ -63,9 +65,9 @@ module aac_ctrl_tb;
     task automatic search_for(input integer target, input string what);
         integer edges;
         threshold = 16 + target;
-        enable_and_wait(18, edges);
+        enable_and_wait(17, edges);
         check(done === 1'b1, {what, ": done"});
-        check(edges <= 18, {what, ": done within 18 clock periods"});
+        check(edges <= 17, {what, ": done within 17 clock periods"});
         check(code_n === ~target[3:0], {what, ": found code"});
     endtask
 
@@ -79,6 +81,10 @@ module aac_ctrl_tb;
 
     integer target;
     integer edges;
+    logic   restarted;
+    realtime en_time;
+    realtime first_edge;
+    realtime done_time;
 
     initial begin
         // reset with no clock
@@ -110,9 +116,33 @@ module aac_ctrl_tb;
         end
         restart();
         threshold = 100;
-        enable_and_wait(18, edges);
+        enable_and_wait(17, edges);
         check(done === 1'b1 && code_n === 4'b0000, "threshold never reached: code 15");
-        check(edges <= 18, "threshold never reached: done within 18 clock periods");
+        check(edges <= 17, "threshold never reached: done within 17 clock periods");
+
+        // en just after an edge, threshold never reached
+        // The longest search must end 16 periods after the first edge that
+        // follows en, 425 ns from en at most.
+        restart();
+        threshold = 100;
+        @(posedge clk);
+        #0.2 en = 1'b1;
+        en_time = $realtime;
+        @(posedge clk);
+        first_edge = $realtime;
+        edges = 0;
+        while (!done && edges < 20) begin
+            @(posedge clk);
+            edges = edges + 1;
+            #0.1;
+        end
+        done_time = $realtime - 0.1;
+        #1;
+        check(done === 1'b1 && code_n === 4'b0000, "en after an edge: code 15");
+        check(done_time - first_edge <= LONGEST + 1.0,
+              $sformatf("en after an edge: done %0.1f ns after the first edge, 16 periods at most", done_time - first_edge));
+        check(done_time - en_time <= 425.0,
+              $sformatf("en after an edge: done %0.1f ns after en, 425 ns at most", done_time - en_time));
 
         // found code kept through power-down, and back at once on enable
         restart();
@@ -152,6 +182,46 @@ module aac_ctrl_tb;
         wait_periods(4);
         check(code_n === 4'b1111 && done === 1'b0, "en low mid-search: code lines high, done low");
         search_for(12, "after a search cut short");
+
+        // en pulse shorter than a period ends the search
+        restart();
+        threshold = 16 + 12;
+        #(PERIOD / 4) en = 1'b1;
+        wait_periods(8);
+        check(done === 1'b0 && (~code_n & 4'hf) > 0, "before the short pulse: searching");
+        #(PERIOD / 4) en = 1'b0;
+        #(PERIOD / 4) en = 1'b1;
+        restarted = 1'b0;
+        repeat (4) begin
+            @(posedge clk);
+            #1;
+            if (code_n === 4'b1111) restarted = 1'b1;
+        end
+        check(restarted && done === 1'b0, "short en pulse: search back at code 0");
+        enable_and_wait(17, edges);
+        check(done === 1'b1 && code_n === ~4'd12, "after a short en pulse: found code");
+
+        // en falling just before the last edge of a search
+        // Zero-delay simulation cannot show the race, but done must never
+        // stand over any code other than the one found.
+        restart();
+        threshold = 16 + 5;
+        #(PERIOD / 4) en = 1'b1;
+        edges = 0;
+        while ((~code_n & 4'hf) !== 4'd5 && edges < 20) begin
+            @(posedge clk);
+            edges = edges + 1;
+            #1;
+        end
+        check((~code_n & 4'hf) === 4'd5, "en falling at the last edge: code 5 reached");
+        @(negedge clk);
+        #(PERIOD / 2 - 0.05) en = 1'b0;
+        wait_periods(3);
+        en = 1'b1;
+        #1;
+        check(done === 1'b0 || code_n === ~4'd5, "en falling at the last edge: done over the found code only");
+        wait_periods(20);
+        check(done === 1'b1 && code_n === ~4'd5, "en falling at the last edge: found code");
 
         // clock stopped mid-search holds the code reached
         restart();

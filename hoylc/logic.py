@@ -97,6 +97,36 @@ def run_bench(bench, view, folder, rtl=RTL):
     return lines
 
 
+INSTANCE = re.compile(r"\b(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", re.DOTALL)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+ASSIGN = re.compile(r"\bassign\s+(\\\S+|[\w\[\]]+)\s*=\s*(\\\S+|[\w\[\]']+)\s*;")
+PASS_THROUGH = re.compile(r"sg13g2_(buf|inv|dlygate4sd\d)_\d+")
+OUTPUT_PINS = ("X", "Y", "Q", "Q_N")
+ASYNC_PINS = ("RESET_B", "SET_B")
+
+
+def flops_cleared_by(netlist, port):
+    """Names of the cells whose asynchronous reset or set is driven by port through buffers and inverters."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", netlist, flags=re.DOTALL)
+    cells = [(cell, name, dict(CONNECTION.findall(body))) for cell, name, body in INSTANCE.findall(text)]
+    assigned = dict(ASSIGN.findall(text))
+    driver = {pins[pin]: (cell, pins) for cell, _, pins in cells for pin in OUTPUT_PINS if pin in pins}
+
+    def reaches_port(net):
+        for _ in range(len(cells) + len(assigned) + 1):
+            if net == port:
+                return True
+            if net in assigned:
+                net = assigned[net]
+            elif net in driver and PASS_THROUGH.fullmatch(driver[net][0]):
+                net = driver[net][1].get("A")
+            else:
+                return False
+        return False
+
+    return [name for _, name, pins in cells if any(reaches_port(pins.get(pin)) for pin in ASYNC_PINS)]
+
+
 def figure(lines, name):
     """The one value that a bench printed as 'name = N'."""
     values = [int(match.group(1)) for line in lines if (match := re.fullmatch(rf"{name} = (\d+)", line))]
@@ -123,6 +153,8 @@ def main(argv=None):
                     if line.startswith(("failure ", "unknown output ")):
                         print(line)
                 print(f"{name} = {figure(lines, name)}")
+            if args.view == "gates":
+                print(f"en_cleared_flops = {len(flops_cleared_by(GATES.read_text(), 'en'))}")
     except LogicError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

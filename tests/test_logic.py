@@ -52,7 +52,26 @@ def test_planted_polarity_slip_is_caught(tmp_path):
     assert logic.figure(lines, "failures") > 0
 
 
+def test_comparator_deciding_on_the_rising_edge_is_caught(tmp_path):
+    bench = tmp_path / "aac_ctrl_tb.sv"
+    bench.write_text(logic.BENCHES["failures"].read_text())
+    subprocess.run(["patch", "-s", str(bench), str(CASES / "rising_edge_comparator.patch")], check=True)
+    lines = logic.run_bench(bench, "rtl", tmp_path)
+    assert logic.figure(lines, "failures") > 0
+    assert any(line.startswith("failure ") and "found code" in line for line in lines)
+
+
 def test_committed_gates_match_their_generator(tmp_path):
     fresh = tmp_path / "gates.v"
     logic.synthesize(fresh)
     assert logic.GATES.read_text() == fresh.read_text()
+
+
+def test_flops_cleared_by_traces_buffers_inverters_and_assigns():
+    netlist = (CASES / "en_cleared_twice.v").read_text()
+    assert logic.flops_cleared_by(netlist, "en") == ["\\en_sync[0]$_DFF_PN0_", "\\en_sync[1]$_DFF_PN0_"]
+    assert logic.flops_cleared_by(netlist, "aac") == []
+
+
+def test_gates_clear_only_the_first_en_flop_from_en():
+    assert len(logic.flops_cleared_by(logic.GATES.read_text(), "en")) == 1
