@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/
 DRAWN   := vco_core band_bank varactor
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install inductor gates layout run test pytest signoff release seed tune model-codes crossings mismatch clean
+.PHONY: all install inductor gates flow layout run test pytest signoff release seed tune model-codes crossings mismatch clean
 
 all: inductor
 
@@ -23,11 +23,16 @@ inductor: netlist/inductor.spice
 netlist/inductor.spice: hoylc/spiral.py
 	$(PYTHON) -m hoylc.spiral --out $@
 
-# Gate-level netlist of the controller on the kit's typical cells
+# Gate-level netlist of the controller, routed by the OpenROAD flow in build/flow
+# The same run draws doc/layout_aac_ctrl.png.
 gates: rtl/aac_ctrl_gates.v
 
-rtl/aac_ctrl_gates.v: rtl/aac_ctrl.sv hoylc/logic.py
-	$(PYTHON) -m hoylc.logic synthesize $@
+rtl/aac_ctrl_gates.v: rtl/aac_ctrl.sv $(wildcard rtl/flow/*) hoylc/flow.py
+	$(PYTHON) -m hoylc.flow --gates $@ --layout doc/layout_aac_ctrl.png build/flow
+
+# The controller's flow and routed timing alone, in build/flow
+flow:
+	$(PYTHON) -m hoylc.flow build/flow
 
 # Drawn blocks, GDS under build/layout
 # Each script runs in build/layout, so Magic's own files stay out of the tree.

@@ -61,12 +61,6 @@ def test_comparator_deciding_on_the_rising_edge_is_caught(tmp_path):
     assert any(line.startswith("failure ") and "found code" in line for line in lines)
 
 
-def test_committed_gates_match_their_generator(tmp_path):
-    fresh = tmp_path / "gates.v"
-    logic.synthesize(fresh)
-    assert logic.GATES.read_text() == fresh.read_text()
-
-
 def test_flops_cleared_by_traces_buffers_inverters_and_assigns():
     netlist = (CASES / "en_cleared_twice.v").read_text()
     assert logic.flops_cleared_by(netlist, "en") == ["\\en_sync[0]$_DFF_PN0_", "\\en_sync[1]$_DFF_PN0_"]
