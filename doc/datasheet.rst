@@ -150,20 +150,20 @@ extraction rules).
 ----------------------
 
 Every row of the specification and of the project is given in the next table
-with its limit and its figure at each corner, from the release run of commit
-1047afb (``make release``, ``signoff run signoff/hoylc.toml --release`` on a
-clean clone), which ended SIGNOFF PASS. Every table of sections 4 to 7 was
-printed from that run. The four logic rows of the controller (section 12)
-were added after the release and come from the clean-clone CI run of commit
-4465cb4, which printed every other table of sections 4 to 7 the same as the
-release run. A row held at fewer corners reads "not run" at
-the others, and a mismatch row gives its worst seed. The model rows come from
-the Python model (section 5), whose block simulations and reference transient
-use the same netlists as the other rows. signoff labels a figure "schematic"
-while any block is simulated from its netlist: in every such run the core, the
-band bank and the varactor are their extracted layouts, and only the bias
-block, the buffer and the coil are netlists. The table is printed by
-``python3 -m hoylc.tables rows`` from the run's ``values.csv``.
+with its limit and its figure at each corner, from the clean-clone CI run of
+commit 5aa1631 (``signoff run signoff/hoylc.toml``), which ended SIGNOFF
+PASS. Every figure of a row that the release run of commit 1047afb (``make
+release``) also held reads the same in both runs to the digits printed, and
+every table of sections 4 to 7 was printed from the release run. The rows
+vbn_running and the six flow rows are new in the CI run. A row held at
+fewer corners reads "not run" at the others, and a mismatch row gives its
+worst seed. The model rows come from the Python model (section 5), whose
+block simulations and reference transient use the same netlists as the
+other rows. signoff labels a figure "schematic" while any block is
+simulated from its netlist: in every such run the core, the band bank and
+the varactor are their extracted layouts, and only the bias block, the
+buffer and the coil are netlists. The table is printed by ``python3 -m
+hoylc.tables rows`` from the run's ``values.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,22 @@ block, the buffer and the coil are netlists. The table is printed by
      - not run
      - not run
      - model and schematic
+   * - logic_failures
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - logic_reset_unknowns
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
    * - buffer_drive
      - at least 0.8
      - 0.9216
@@ -368,6 +384,14 @@ block, the buffer and the coil are netlists. The table is printed by
      - 0.0003262
      - 0.0001981
      - schematic
+   * - vbn_running
+     - at least 0.45 V
+     - 0.5751
+     - 0.6213
+     - 0.6178
+     - 0.5313
+     - 0.6204
+     - schematic
    * - enable_stress
      - at most 1.6 V
      - 1.293
@@ -376,22 +400,6 @@ block, the buffer and the coil are netlists. The table is printed by
      - 1.395
      - 1.291
      - schematic
-   * - logic_failures
-     - at most 0
-     - 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - configured
-   * - logic_reset_unknowns
-     - at most 0
-     - 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - configured
    * - gates_failures
      - at most 0
      - 0
@@ -408,11 +416,61 @@ block, the buffer and the coil are netlists. The table is printed by
      - not run
      - not run
      - configured
+   * - flow_violations
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - flow_antenna
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - flow_setup_slow
+     - at least 0 ns
+     - 2.602
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.296
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - flow_setup_fast
+     - at least 0 ns
+     - 2.832
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.125
+     - not run
+     - not run
+     - not run
+     - not run
+     - configured
 
 Every row is met at every corner that it names, and so is the stretch goal
-phase_noise_stretch, which is printed only (section 5.3). The logic rows run
-once, in Icarus, so their figure stands in the typical column, and their
-netlist column reads "configured", because they simulate no analog netlist.
+phase_noise_stretch, which is printed only (section 5.3). The logic and flow
+rows run once, in Icarus and in the OpenROAD flow, so their figure stands in
+the typical column, and their netlist column reads "configured", because
+they simulate no analog netlist. The flow's own slow and fast cell corners
+are given in section 12.1.
 
 4.2 Running figures at each corner
 ----------------------------------
@@ -1184,9 +1242,10 @@ clocked comparator tell whether the tank swing has reached its threshold,
 and a controller counts the code up from 0, one step a clock period, until
 it has, then raises done and keeps the code through later power-downs. With
 aac low the code stays 0, which is the fixed mode of this release, and no
-clock is needed. The four blocks are built as first cuts. They are not yet
-in the top level, which has no clk, aac or done pin yet, so nothing of the
-mode reaches the rows of sections 4 to 11.
+clock is needed. The controller is finished, routed and held by its rows.
+The tail DAC, the peak detector and the comparator are first cuts. None of
+the four is yet in the top level, which has no clk, aac or done pin yet, so
+nothing of the mode reaches the rows of sections 4 to 11.
 
 12.1 Controller
 ---------------
@@ -1207,7 +1266,8 @@ mode reaches the rows of sections 4 to 11.
      - low forces every code line high at once, with no clock
    * - aac
      - input
-     - low clears the code to 0 and done at once, with no clock
+     - the controller's reset, which must be low while vdd rises. Low clears
+       the code to 0 and done at once, with no clock
    * - cmp
      - input
      - comparator decision, sampled on the rising clock edge
@@ -1218,31 +1278,97 @@ mode reaches the rows of sections 4 to 11.
      - output
      - high while a found code is held
 
-aac and en pass through two-flop synchronizers, so a search starts two
-clock periods after en rises. On each rising edge of the search a low cmp
-steps the code up by one, and a high cmp or code 15 ends it and raises done.
-The comparator decides on the falling edge, half a period after each code
-step, so the decision sampled on a rising edge is the one made on the code
-already applied, and the search keeps the smallest code that reaches the
-threshold. A found code is held through en low, and comes back at the next
-enable with no clock. A search cut short by en low returns to code 0 and
-starts again at the next enable. A clock that stops during a search holds
-the code reached so far with done low. A rising aac asks for a new search.
-Yosys maps the RTL to 31 of the kit's standard cells (9 flip-flops), in
-``rtl/aac_ctrl_gates.v`` (``make gates``).
+aac is the controller's reset and must be held low while vdd rises, as a
+configuration register that resets to 0 holds it. Nothing else clears the
+flops, so with aac high from power-up the code and done keep their power-up
+state, and done can read high over any code, up to 31 tail units. aac and en
+pass through two-flop synchronizers, so a search starts two clock periods
+after en rises. Only the first en flop is cleared by en. The search reads
+the second, which changes only on a clock edge, while en low cuts every code
+line at once through code_n. An en pulse shorter than a clock period still
+ends a search, which then starts again from code 0. On each rising edge of
+the search a low cmp steps the code up by one and a high cmp ends it and
+raises done. The step to code 15 ends it on the same edge, so the longest
+search ends 16 clock periods after the first edge that follows en, at most
+425 ns from en at 40 MHz. The comparator resets while clk is high and
+decides from the falling edge, half a period after each code step, so the
+decision sampled on a rising edge is the one made on the code already
+applied, and the search keeps the smallest code that reaches the threshold.
+A found code is held through en low, and comes back at the next enable with
+no clock. A search cut short by en low returns to code 0 and starts again at
+the next enable. A clock that stops during a search holds the code reached
+so far with done low. A rising aac asks for a new search.
 
 The self-checking bench ``benches/aac_ctrl_tb.sv`` runs the controller
-around a model tank whose swing rises by one unit a code. It checks the
-found code and done within 18 clock periods for a threshold at each code
-from 0 to 15 and for one never reached, the reset with no clock, the found
-code through a power-down, a new search after aac toggles, en falling during
-a search and the clock stopping during one. The reset bench
-``benches/aac_ctrl_reset_tb.sv`` counts unknown output bits with aac low and
-no clock. Both run in Icarus on the RTL and on the gate-level netlist with the
-kit's cell models (``python3 -m hoylc.logic``), as the rows logic_failures,
-logic_reset_unknowns, gates_failures and gates_reset_unknowns, and every one
-reads 0 (CI run named in the README). The planted fault aac_cmp_polarity, the
-counter stepping on a high cmp, fails 27 of the checks.
+around a model tank whose swing rises by one unit a code, with a comparator
+model that decides on the falling edge as the comparator netlist does. It
+checks the found code and done within 17 clock periods for a threshold at
+each code from 0 to 15 and for one never reached, done within 425 ns of an
+en that rises just after an edge, the reset with no clock, the found code
+through a power-down, a new search after aac toggles, en falling during a
+search, an en pulse shorter than a period during a search, en falling just
+before the last edge of a search, and the clock stopping during one.
+Zero-delay simulation cannot show the race of en against the last edge, so
+the gate-level netlist is also read for the flops whose asynchronous clear
+is driven from en, and only the first en flop is. The reset bench
+``benches/aac_ctrl_reset_tb.sv`` counts unknown output bits with aac low,
+first with no clock and then with the clock running, and after aac rises
+through a search. Both run in Icarus on the RTL and on the gate-level
+netlist with the kit's cell models (``python3 -m hoylc.logic``), as the
+locked rows logic_failures and logic_reset_unknowns and the project's rows
+gates_failures and gates_reset_unknowns. The planted fault
+aac_cmp_polarity, the counter stepping on a high cmp, must fail
+logic_failures.
+
+The controller is placed and routed by the kit's stock OpenROAD flow
+(``python3 -m hoylc.flow``, settings in ``rtl/flow/``) at 40 MHz, on a die
+of 150 by 150 um whose core of 110 by 110 um holds 51 cells, 9 of them
+flip-flops, and is mostly fill, because a smaller die leaves no room for
+the power ring. The flow repairs timing at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) cell corners. cmp is constrained as arriving half a period
+plus 0.5 ns after the rising edge, because the comparator decides while clk
+is low, and code_n and done carry an output delay of 2 ns. en and aac are
+asynchronous, so their paths carry a bound of 5 ns in place of a clock
+check and no hold check. The bound also holds en's cut of the code lines.
+After routing, OpenSTA reads the routed netlist with its parasitics at one
+corner a session, with cell and net delays derated by 1.05 late and 0.95
+early. The flow's figures are given in the next table (``signoff sim`` of
+the flow bench on commit 3a7177d, and the same in the CI run named in the
+README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Row
+   * - Detailed router's violations
+     - 0
+     - 0
+     - flow_violations
+   * - Antenna violations (pins)
+     - 0
+     - 0
+     - flow_antenna
+   * - Worst setup slack (ns)
+     - 2.602
+     - 2.832
+     - flow_setup_slow, flow_setup_fast
+   * - Worst hold slack (ns)
+     - 0.296
+     - 0.125
+     - flow_hold_slow, flow_hold_fast
+
+The worst setup path at both corners is en's cut of a code line against its
+5 ns bound, and the worst clocked path, cmp into the code register, has
+11.2 ns of slack at slow. The flow takes about 52 s of wall time and 58 s of
+CPU time on one core. It is deterministic, so its routed netlist is
+committed as the gate-level view ``rtl/aac_ctrl_gates.v`` (``make gates``),
+and the flow bench fails when the committed view differs from a fresh run.
+The routed block is drawn below.
+
+.. image:: layout_aac_ctrl.png
 
 12.2 Analog blocks
 ------------------
@@ -1254,10 +1380,12 @@ vbp through a cap_cmim of 2 fF a unit from its code line. The peak detector
 follows the larger tank peak on a 0.1 pF hold node through two 1 um NMOS,
 against a replica whose gate sits 0.29 V above the filtered centre tap. The
 comparator is a StrongARM latch with a PMOS input pair, because the
-detector's outputs sit as low as 0.2 V, followed by a NAND SR latch. The
-blocks' own benches gave the figures in the next table (``signoff sim`` of
-each bench at each corner on the netlists committed with this section,
-schematic, printed only and outside CI).
+detector's outputs sit as low as 0.2 V, followed by a NAND SR latch. It
+resets while clk is high and decides from the falling edge. The blocks' own
+benches gave the figures in the next table (``signoff sim`` of each bench at
+each corner, schematic, printed only and outside CI). The comparator's come
+from its netlist and bench of commit f71417b, with the clock behind 4 kohm,
+and the others from the netlists first committed with this section.
 
 .. list-table::
    :header-rows: 1
@@ -1302,18 +1430,26 @@ schematic, printed only and outside CI).
      - 0.125
      - 0.125
      - 0.125
-   * - Comparator, decision time for 10 mV (ns)
-     - 3.23
-     - 4.91
-     - 2.32
+   * - Comparator, decision time for 10 mV from the falling edge (ns)
+     - 3.31
+     - 5.02
+     - 2.38
+   * - Comparator, cmp settled before the next rising edge, 10 mV (ns)
+     - 9.20
+     - 7.48
+     - 10.13
+   * - Comparator, the same under 0.25 mV (ns)
+     - 7.77
+     - 5.23
+     - 9.16
    * - Comparator, supply current at 40 MHz (uA)
-     - 15.3
-     - 12.2
-     - 19.2
+     - 16.5
+     - 13.3
+     - 20.6
    * - Comparator, largest kickback on a 300 fF input behind 5 kohm (mV)
      - 31.7
      - 22.0
-     - 39.5
+     - 39.8
 
 The tail DAC's steps are within 0.004% of the unit sum at every code, but
 vbp moves by up to 2.15 mV at the carry from 7 to 8, against the 1 mV that
@@ -1326,6 +1462,43 @@ within one step of zero without mismatch, at common modes of 0.25, 0.35 and
 5 kohm, but a hold node driven only by the detector's 2.5 uA sink would take
 far longer, so the comparator's load on the detector must be looked at when
 the two are joined. These are left for the mode's corner stage.
+
+12.3 Open items
+---------------
+
+The parts of the mode that are not built or not met yet are listed in the
+next table, as ``signoff/pending`` lists them, and CI prints that list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - What is open
+   * - aac_top
+     - The top level holds neither the tail DAC, the detector, the
+       comparator nor the controller, and has no clk, aac or done pin.
+   * - aac_bench
+     - The whole-oscillator bench of the mode at typical, with the
+       controller in d_cosim, is not built.
+   * - aac_swing, aac_time, aac_startup, aac_stress
+     - The rows of that bench are not built.
+   * - aac_held_stress
+     - The code found at 1.08 V and 85 C, held at 1.32 V and -20 C on ss and
+       on ff transistors, is not built.
+   * - aac_slow_run
+     - The mode's bench has not been run at slow.
+   * - dac_kick
+     - The tail DAC moves vbp by up to 2.15 mV (fast) at the carry from 7 to
+       8, against 1 mV (section 12.2).
+   * - detector_threshold
+     - The detector's zero reads 1.384 Vpp at slow and 1.513 Vpp at fast,
+       where the mode needs it highest at slow (section 12.2).
+   * - comparator_kickback
+     - The comparator kicks a 300 fF input behind 5 kohm by up to 39.8 mV
+       (fast), which is not yet judged on the detector's hold node.
+   * - comparator_mismatch
+     - The offset over mismatch has not been run on the comparator that
+       decides from the falling edge.
 
 13. Known limits
 ================

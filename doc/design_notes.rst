@@ -682,6 +682,105 @@ reset. Smaller devices and a PMOS dummy of the pair's size on each input,
 driven in antiphase from a slowed inverter, cut it to about 32 mV at
 typical.
 
+1.47 Comparator deciding on the sampling edge
+---------------------------------------------
+
+The first comparator drove its tail and reset switches from clkb, so it reset
+while clk was low and decided while clk was high. Its decision therefore
+started on the rising edge on which the controller samples cmp and steps the
+code, and the decision sampled on the next rising edge judged the code set
+two edges earlier, so every search past code 0 would end one step high. A
+vpk step placed between a rising and a falling edge at typical showed cmp
+rising 3.0 ns after the next rising edge. The tail and reset switches now
+run from a second inverter (clkbuf), so the latch resets while clk is high
+and decides from the falling edge. The kick dummies had to change with it.
+Left on the old inverter from clk, they ran in antiphase to the new tail and
+raised the kickback on a 300 fF input to 72 and 98 mV at the two edges
+(scratch deck at typical), against 67 and 28 mV with no dummies, so they now
+hang off clkb, and kick follows clk. With the bench's clock behind 4 kohm,
+the output resistance of the kit's smallest buffer, cmp rises 3.3 ns after
+the falling edge at typical, 5.0 ns at slow and 2.4 ns at fast for 10 mV,
+and settles 7.5 to 10.1 ns before the next rising edge (``signoff sim`` of
+the comparator bench at each corner). The controller bench's comparator
+model decides on the falling edge as before, and a test applies a patch to
+a copy of the bench that moves it to the rising edge, which ends the
+searches for thresholds at codes 1 to 14 one step high (22 failed checks).
+
+Two faults of the first edit of the bench were met on the way. The edge
+times were held in vectors made with ``let`` before the first transient,
+which ngspice no longer sees once the transient opens a new plot, so the
+offset came out empty. They are now ``set`` variables. The first reset
+starts from the operating point, where the latch sits balanced, and read a
+false kickback of 48.6 mV, so the kickback window starts at the second
+rising edge.
+
+1.48 Controller faults found at the join
+----------------------------------------
+
+Three faults of the controller's first cut were found by reading it against
+the comparator and the top level, and each is now covered by a case of the
+self-checking bench on the RTL and on the gate-level netlist.
+
+- The second flop of the en synchronizer was cleared by en, as the first
+  was, and fed the search logic. In the gate-level netlist en reached
+  code[3]'s input through one gate and done's through two, so en falling
+  within that skew before the last edge of a search could clear the code
+  while done set, and code 1 would be held with done high until aac
+  toggled. Only the first flop is now cleared by en. The search reads the
+  second, which changes only on a clock edge, while en still cuts every
+  code line at once through code_n. A check of the gate-level netlist
+  counts the flops whose asynchronous clear is driven from en through
+  buffers and inverters, and finds one.
+- done rose one period after the step to code 15, so a search that started
+  just after an edge ended 450 ns after en plus the flop's delay, a fraction
+  of a nanosecond over the row aac_time. done now rises on the edge that
+  steps the code to 15, 16 periods after the first edge that follows en
+  (424.8 ns from en in the bench, against 449.8 ns before).
+- aac was the only clear of the code and done, so a system that tied aac
+  high from power-up left them in their power-up state, unknown in Icarus
+  for good. aac is now the controller's reset and must be low while vdd
+  rises. The reset bench holds it low first with the clock stopped and
+  then running, raises it after the supply, and counts unknown outputs
+  through a search.
+
+A first edit of the bench waited on a rising done with no bound, so the
+planted polarity fault, which never reaches code 5, hung the bench. Every
+wait of the bench is now bounded by a count of clock edges.
+
+1.49 CI time spent behind the model and in the bias fault
+---------------------------------------------------------
+
+A clean-clone CI run of commit c7707fc took 1683 s of wall time and 9168 s
+of CPU time. The model, the longest bench (871 s at typical), started 342 s
+into the spec stage and alone ended it at 1213 s, and the faults stage took
+321 s, nearly all of it the bias block's polarity fault rerunning osc at five
+corners to fail buffer_swing. The benches were then listed longest first,
+but that did not move the model. In the next clean-clone run (commit
+5aa1631) the runs started in the order of the rows that first use each
+bench, the locked rows first: osc and the start-up seeds, then the bands,
+then the model at 312 s, which ended the 1171 s stage. The order of the
+locked rows is fixed, so the model's start is left where it is. The bias
+fault now fails a row of its own, vbn_running, which holds vbn 60 ns after
+enable at 0.45 V or more in the bias bench. The slip pulls vbn to 35 to
+58 mV, against 531 to 621 mV without it, and the faults stage took 14 s.
+The whole CI run took 1331 s of wall time and 8467 s of CPU time, within
+the aims of 1500 s and 10,800 s.
+
+1.50 Flow constraints of the controller
+---------------------------------------
+
+The first constraints cut every path from en and aac as false, which left
+en's cut of the code lines unbounded, although the tail DAC depends on it
+with no clock. en and aac now carry a bound of 5 ns in place of a clock
+check, with no hold check, as asynchronous inputs should. That path is the
+worst setup path of the routed block, with 2.60 ns of slack at slow and
+2.83 ns at fast, against 11.2 ns for the worst clocked path. A die of 90 by
+90 um stopped in the power grid (PDN-0185), so the die stays 150 by 150 um,
+mostly fill. The flow is deterministic on one core (seven runs gave the same
+routed netlist and DEF, and their SPEF differed only in its date line), so
+the flow bench compares its routed netlist with the committed gate-level
+view and fails when they differ.
+
 2. Known model limits
 =====================
 

@@ -18,8 +18,9 @@ short simulations of the failing cases (F1 to F9, section 3). Each table gives
 the case, its severity, the fix taken, and the test or run that covers it.
 Figures in the first table come from schematic simulations of the runs named.
 
-hoylc has no clocked or other logic, so the logic rows of the sign-off and a
-planted logic fault do not apply.
+The first stage had no clocked or other logic. The amplitude-control
+controller of the second stage brings the logic rows and a planted logic
+fault (section 6).
 
 2. Findings
 ===========
@@ -447,3 +448,93 @@ not built yet, and stay open. J2 is given in the next table.
        model_frequency, and it stays open with the amplitude-control work.
      - ``.ci/run`` on a clean clone of commit e128c76: 1274 s of wall time
        and 7342 s of CPU time, faults stage 174 s (CI).
+
+6. Review of the amplitude-control first cuts
+=============================================
+
+The first cuts of the controller, the tail DAC, the peak detector and the
+comparator were read against the plan before they were joined in the top
+level, and each case was worked by hand. A fixed-code sweep of the whole
+oscillator at slow and fast followed and gave K6. The findings and the run
+or test that covers each are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The comparator's tail and reset switches ran from clkb, so it decided
+       while clk was high, starting on the rising edge on which the
+       controller samples cmp. Each sampled decision judged the code set two
+       edges earlier, and every search past code 0 would end one step high.
+     - high
+     - The latch resets while clk is high and decides from the falling edge,
+       with its kick dummies switched from clkb (design notes, 1.47).
+     - The comparator bench times the decision from the falling edge: 3.31,
+       5.02 and 2.38 ns at typical, slow and fast for 10 mV, settled 9.20,
+       7.48 and 10.13 ns before the next rising edge (``signoff sim`` of
+       the comparator bench on commit f71417b). A test applies a patch to a
+       copy of the controller bench whose comparator model decides on the
+       rising edge, and 14 searches end one step high. The amplitude-control
+       bench that prints the found code beside a fixed-code run is not
+       built yet, and stays open in the list of open items.
+   * - K2
+     - The code and done were cleared only by a falling aac, so aac tied
+       high from power-up left them in their power-up state, done high over
+       any code in the worst case.
+     - medium
+     - aac is the controller's reset and must be low while vdd rises. The
+       pin tables of the README and the datasheet say so, and what happens
+       otherwise.
+     - The reset bench holds aac low with the clock stopped and then
+       running, raises it after the supply, and counts unknown outputs
+       through a search, on the RTL and the gate-level netlist (rows
+       logic_reset_unknowns and gates_reset_unknowns, CI).
+   * - K3
+     - The second en flop, which the search reads, was cleared by en, so en
+       falling within a gate skew of the last edge of a search could clear
+       the code while done set.
+     - medium
+     - Only the first en flop is cleared by en, and the search sees en only
+       on a clock edge (design notes, 1.48).
+     - Bench cases on the RTL and the gate-level netlist for en falling
+       just before the last edge and for an en pulse shorter than a period
+       (rows logic_failures and gates_failures, CI). The gate-level view
+       prints the count of flops cleared from en, which a test holds at 1.
+   * - K4
+     - Five whole-oscillator searches, a held-code run and mismatch seeds
+       would take CI past 3 CPU-hours and 25 minutes.
+     - medium
+     - The bias fault fails the new row vbn_running in the seconds-long
+       bias bench instead of buffer_swing in osc at five corners. signoff
+       starts the runs in the order of the locked rows, so listing the
+       benches longest first did not move the model. The amplitude-control
+       runs are not built yet.
+     - ``.ci/run`` on a clean clone of commit 5aa1631 printed 1331 s of
+       wall time and 8467 s of CPU time, with a spec stage of 1171 s and a
+       faults stage of 14 s (design notes, 1.49). The whole-oscillator runs
+       of the mode will add to it when they are built.
+   * - K5
+     - done rose one period after the step to code 15, so a search that
+       began just after an edge ended 450 ns after en plus a flop's delay,
+       over the row aac_time.
+     - low
+     - done rises on the edge that steps the code to 15 (design notes,
+       1.48).
+     - A bench case with en rising 0.2 ns after an edge and a threshold
+       never reached times done at 400 ns after the first edge and 424.8 ns
+       after en, against 425 (rows logic_failures and gates_failures, CI).
+   * - K6
+     - A held-code stress case that applies slow's code to a fast die
+       cannot be met together with the swing at slow.
+     - high
+     - The case is one die at both ends of supply and temperature: on ss
+       and on ff transistors, the code found at 1.08 V and 85 C, held at
+       1.32 V and -20 C.
+     - Not built. The row aac_held_stress stands in the list of open items.
+
