@@ -20,11 +20,10 @@ import time
 from pathlib import Path
 
 from hoylc.layout_plot import render
+from hoylc.logic import GATES, RTL, stdcell
 from hoylc.rules import RulesError
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "aac_ctrl.sv"
-GATES = ROOT / "rtl" / "aac_ctrl_gates.v"
 CONFIG = ROOT / "rtl" / "flow" / "config.mk"
 SDC = ROOT / "rtl" / "flow" / "aac_ctrl.sdc"
 STA_SCRIPT = ROOT / "rtl" / "flow" / "sta.tcl"
@@ -137,8 +136,7 @@ def tail(path, count=LOG_TAIL):
 
 
 def liberty(corner):
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-    path = path / LIBERTY[corner]
+    path = stdcell("lib", LIBERTY[corner])
     if not path.is_file():
         raise FlowError(f"{path}: no such cell library")
     return path
